@@ -1,0 +1,85 @@
+"""Bias start-up time after a supply ramp."""
+
+import numpy as np
+
+from measure.common import print_figures
+
+# IREF that beta_ref delivers into bias_gen at typical
+DESIGN_IREF = 5e-6
+
+BAND = 0.05
+FINAL_WINDOW = 10e-6
+RAMP_LOW = 0.9
+RAMP_TOP = 0.99
+
+
+def ramp_end(time, vdd):
+    """End of the supply ramp, extrapolated from its top tenth (90 to 99%) onto the final VDD.
+
+    A level test alone would move with the small drop that the load draws through the source.
+    """
+    final = np.mean(vdd[time >= time[-1] - FINAL_WINDOW])
+    if final <= 0:
+        raise ValueError(f"the final supply is {final:.3g} V")
+    if vdd[0] >= RAMP_TOP * final:
+        return float(time[0])
+
+    # crossings of the top tenth
+    crossings = []
+    for level in (RAMP_LOW * final, RAMP_TOP * final):
+        if not np.any(vdd >= level):
+            raise ValueError(f"the supply never reaches {level:.3g} V")
+        index = int(np.argmax(vdd >= level))
+        if index == 0:
+            crossings.append(float(time[0]))
+            continue
+        share = (level - vdd[index - 1]) / (vdd[index] - vdd[index - 1])
+        crossings.append(float(time[index - 1] + share * (time[index] - time[index - 1])))
+    low, top = crossings
+    start_level = max(RAMP_LOW * final, float(vdd[0]))
+    if top <= low:
+        raise ValueError("the supply ramp has no measurable slope near its end")
+    slope = (RAMP_TOP * final - start_level) / (top - low)
+    return top + (1 - RAMP_TOP) * final / slope
+
+
+def startup_time(time, vdd, iref, design=DESIGN_IREF):
+    """Time in seconds from the ramp end to where |IREF| last enters the band about its final value."""
+    time = np.asarray(time, dtype=float)
+    current = np.abs(np.asarray(iref, dtype=float))
+    start = ramp_end(time, np.asarray(vdd, dtype=float))
+    if time[-1] - start < FINAL_WINDOW:
+        raise ValueError(f"the record ends {(time[-1] - start) * 1e6:.3g} us after the ramp, "
+                         f"less than the {FINAL_WINDOW * 1e6:g} us that the final value needs")
+
+    # final value and the design floor
+    final = float(np.mean(current[time >= time[-1] - FINAL_WINDOW]))
+    if final < 0.5 * design:
+        raise ValueError(f"IREF settles at {final * 1e6:.3g} uA, below half the design value of {design * 1e6:g} uA")
+
+    # last entry into the band after the ramp end
+    after = time >= start
+    t, i = time[after], current[after]
+    if t[0] > start:
+        t = np.insert(t, 0, start)
+        i = np.insert(i, 0, np.interp(start, time, current))
+    error = np.abs(i - final) - BAND * final
+    outside = np.flatnonzero(error > 0)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == t.size - 1:
+        raise ValueError("IREF never enters the band about its final value")
+
+    # interpolate on the edge that was crossed
+    edge = final * (1 + BAND) if i[last] > final else final * (1 - BAND)
+    share = (edge - i[last]) / (i[last + 1] - i[last])
+    return float(t[last] + share * (t[last + 1] - t[last]) - start)
+
+
+def main():
+    print_figures("startup", ["time", "v(vdd)", "i(viref)"], lambda time, vdd, iref: {"time_us": startup_time(time, vdd, iref) * 1e6})
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+"""Gate-level SPICE writer"""
+
+import json
+import re
+import sys
+from pathlib import Path
+
+TOP = "wake_seq"
+PORTS = ["VDD", "VSS", "PD", "SCLK", "WCLK", "EN_BIAS", "OSC_EN", "EN_OTA", "SMP", "EN_OUT"]
+SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+
+
+def fail(message):
+    print(f"gate_spice: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def read_subckt_pins(path):
+    """Return the pin order of every .subckt in the kit's cell netlist."""
+    pins = {}
+    current = None
+    for line in Path(path).read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            fields = line.split()
+            current = fields[1]
+            pins[current] = fields[2:]
+        elif line.startswith("+") and current is not None:
+            pins[current].extend(line[1:].split())
+        else:
+            current = None
+    return pins
+
+
+def read_output_pins(path):
+    """Return the output pins of every cell in the Liberty file."""
+    outputs = {}
+    cell = None
+    pin = None
+    token = re.compile(r'\b(cell|pin)\s*\(\s*"?(\w+)"?\s*\)|\bdirection\s*:\s*"?(\w+)')
+    for match in token.finditer(Path(path).read_text()):
+        kind, name, direction = match.groups()
+        if kind == "cell":
+            cell, pin = name, None
+            outputs[cell] = set()
+        elif kind == "pin":
+            pin = name
+        elif cell is not None and pin is not None and direction == "output":
+            outputs[cell].add(pin)
+    return outputs
+
+
+def spice_name(name):
+    return re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\")).strip("_")
+
+
+def main():
+    if len(sys.argv) != 5:
+        fail("usage: gate_spice.py NETLIST.json CELLS.spice CELLS.lib OUT.spice")
+    netlist_path, cells_path, liberty_path, out_path = sys.argv[1:]
+
+    # Load the synthesised module
+    try:
+        design = json.loads(Path(netlist_path).read_text())
+        module = design["modules"][TOP]
+    except (OSError, ValueError, KeyError) as error:
+        fail(f"cannot read module {TOP} from {netlist_path}: {error}")
+    subckt_pins = read_subckt_pins(cells_path)
+    output_pins = read_output_pins(liberty_path)
+
+    # Name every net bit, ports and tie cells first, then public wires
+    bit_names = {}
+    for cell in module["cells"].values():
+        if cell["type"] == "sky130_fd_sc_hd__conb_1":
+            for pin, net in (("HI", "tie_high"), ("LO", "tie_low")):
+                for bit in cell["connections"].get(pin, []):
+                    bit_names[bit] = net
+    for name, port in module["ports"].items():
+        if len(port["bits"]) != 1:
+            fail(f"port {name} is not one bit wide")
+        bit_names[port["bits"][0]] = name
+    wires = sorted(module["netnames"].items(), key=lambda item: item[1].get("hide_name", 0))
+    for name, wire in wires:
+        bits = wire["bits"]
+        for index, bit in enumerate(bits):
+            if isinstance(bit, str) or bit in bit_names:
+                continue
+            if wire.get("hide_name", 0):
+                bit_names[bit] = f"n{bit}"
+            else:
+                suffix = f"_{index + wire.get('offset', 0)}" if len(bits) > 1 else ""
+                bit_names[bit] = spice_name(name) + suffix
+    missing = [port for port in PORTS[2:] if port not in module["ports"]]
+    if missing:
+        fail(f"netlist lacks ports {missing}")
+
+    # Connect each cell by the pin order of its .subckt line
+    lines = []
+    used = set()
+    cells = sorted(module["cells"].items(), key=lambda item: (item[1].get("hide_name", 0), item[0]))
+    for number, (cell_name, cell) in enumerate(cells):
+        kind = cell["type"]
+        if kind not in subckt_pins:
+            fail(f"cell {cell_name} has type {kind}, which is not in {cells_path}")
+        nodes = []
+        for pin in subckt_pins[kind]:
+            if pin in SUPPLIES:
+                nodes.append(SUPPLIES[pin])
+                continue
+            bits = cell["connections"].get(pin)
+            if bits is None and pin in output_pins.get(kind, ()):
+                nodes.append(f"open{number}_{pin}")
+                continue
+            if bits is None:
+                fail(f"cell {cell_name} ({kind}) leaves input {pin} open")
+            bit = bits[0]
+            if isinstance(bit, str):
+                fail(f"cell {cell_name} pin {pin} is tied to constant {bit}; map it to a tie cell")
+            nodes.append(bit_names[bit])
+        used.update(node for node in nodes if not node.startswith("open"))
+        instance = f"g{number}" if cell.get("hide_name", 0) else spice_name(cell_name)
+        lines.append(f"X{instance} {' '.join(nodes)} {kind}")
+
+    # Load every internal net with its estimated wire
+    internal = sorted(used - set(PORTS))
+    loads = [f"cw{index} {name} VSS 2f" for index, name in enumerate(internal, start=1)]
+
+    # Write the subcircuit
+    text = [
+        f"* {TOP}: gate-level sequencer on sky130_fd_sc_hd",
+        f"* Generated by scripts/gate_spice.py from {netlist_path}, which Yosys wrote from rtl/wake_seq.sv.",
+        "* Do not edit: make rebuilds it.",
+        "",
+        f".include {cells_path}",
+        "",
+        f".subckt {TOP} {' '.join(PORTS)}",
+        *lines,
+        "",
+        "* estimated wire loads, 2 fF on each internal net",
+        *loads,
+        f".ends {TOP}",
+        "",
+    ]
+    Path(out_path).write_text("\n".join(text))
+    print(f"spice: {len(lines)} cell instances in {out_path}")
+
+
+if __name__ == "__main__":
+    main()

@@ -193,6 +193,14 @@ d_cosim reset
    PD starting high gave no reset edge and the flip-flops stayed unknown. The
    co-simulation wrapper holds PD low for the first 1 ps.
 
+Planted start-up fault not caught
+   The first planted fault moves the reference's start-up device onto the
+   NMOS gate line, which holds the core at zero current. The start-up row's
+   definition then gives no figure, and signoff counts a run with no figure
+   as an error, not as a caught fault. That fault stays in the configuration
+   and in the open items. A second fault, RD1 drawn 7.54 um long instead of
+   754 um, is caught by the phase margin row (-87 deg at tt, 4.7 nF).
+
 Open risk
    One early wake run at tt (while the buffer still oscillated) ended with
    ngspice's error "time reversal in Icarus Shim VPI". It has not come back

@@ -88,8 +88,10 @@ One ngspice run takes one thread. CPU time for one run at tt, from
 a load point (eight points), ``offset`` about 0.4 s a sample (30 samples),
 ``wake`` about 17 s, ``pd`` 4.5 s, ``startup`` 3 s, ``seq`` 2 s (Icarus, RTL
 and gate netlist), ``rewake`` 243 s. The ``rewake`` bench dominates, because
-it runs the sequencer as transistors with a 2 ns step limit. The time of the
-whole CI run is recorded at the end of this file.
+it runs the sequencer as transistors with a 2 ns step limit. The whole of
+``.ci/run`` on a fresh clone, with an empty HOME, took 405 s on 8 cores on
+2026-12-23 (``signoff run``: 272 s for the rows, 11 s for the faults) and
+ended in SIGNOFF OPEN, with only the items of ``signoff/pending`` open.
 
 Design failures and their fixes
 -------------------------------

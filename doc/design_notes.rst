@@ -3,9 +3,9 @@ Design notes
 
 These notes keep what the first transistor-level cut of tough-hold met on the
 way: each design failure with its cause and fix, the figure of every row at
-tt, and what each bench costs. All figures are from the schematic, read from
-``signoff sim signoff/tough_hold.toml BENCH`` runs made on 2026-12-23 unless a
-note says otherwise.
+tt, and what each bench costs. All figures are from the schematic. The row figures are those of the
+``signoff run`` inside the ``.ci/run`` of 2026-12-23 on a fresh clone; the
+others come from the runs that each note names.
 
 Figures at tt
 -------------
@@ -62,11 +62,11 @@ Figures at tt
      - 2.01 us
      - 2.01 us
    * - ``top_settle``
-     - 8.8 us
-     - 12.4 us, slow
+     - 8.4 us
+     - 9.5 us, slow
    * - ``rewake_settle``
-     - 7.3 us
-     - 10.8 us, slow
+     - 8.5 us
+     - 10.7 us, slow
    * - ``rewake_pd_current_tt``, ``rewake_pd_current_fast``
      - 0.004 uA
      - 0.18 uA, fast

@@ -11,7 +11,7 @@ tough-hold is a sampled and buffered 0.9 V reference macro for an optical-transc
 
 ## Results
 
-Every figure below comes from the transistor-level schematic. None comes from the model or an extracted layout, because neither exists yet. The figures were read from `signoff sim signoff/tough_hold.toml BENCH` runs on 2026-12-23, at the corners of the configuration: tt (1.80 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 105 C, res and cap low). Each row's limit is the specification's, or, in the last six rows, the project's own limit for a case that the specification's rows leave open.
+Every figure below comes from the transistor-level schematic. None comes from the model or an extracted layout, because neither exists yet. The figures are those of the `signoff run` inside the `.ci/run` of 2026-12-23 on a fresh clone (its `spec/values.csv`), at the corners of the configuration: tt (1.80 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 105 C, res and cap low). Each row's limit is the specification's, or, in the last six rows, the project's own limit for a case that the specification's rows leave open.
 
 | Figure | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
@@ -30,8 +30,8 @@ Every figure below comes from the transistor-level schematic. None comes from th
 | Sequencer bench failures and unknown outputs | 0 | 0 and 0 | (one corner) | RTL and gate netlist, `seq` |
 | Refresh step on VREF | at most 0.5 mV | 0.17 mV | 0.19 mV, fast | schematic, `wake` |
 | SMP high through the first refresh pulse | at least 1.9 us | 2.01 us | 2.01 us | schematic, `wake` |
-| Macro with gate-level sequencer, wake-up settling | at most 20 us | 8.8 us | 12.4 us, slow | schematic, `rewake` |
-| Second wake-up after power-down from run | at most 20 us | 7.3 us | 10.8 us, slow | schematic, `rewake` |
+| Macro with gate-level sequencer, wake-up settling | at most 20 us | 8.4 us | 9.5 us, slow | schematic, `rewake` |
+| Second wake-up after power-down from run | at most 20 us | 8.5 us | 10.7 us, slow | schematic, `rewake` |
 | Current 5 to 8 us after power-down from run | 0.5 uA at tt, 5 uA at fast | 0.004 uA | 0.18 uA, fast | schematic, `rewake` |
 
 The model's agreement on wake-up settling and the sequencer's OpenROAD flow rows are not built yet. They stand in `signoff/pending`, with every other part still to come (the OTA layout, the model, the flow, the datasheet and three of the four planted faults).

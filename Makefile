@@ -17,7 +17,7 @@ BUILD := build
 RTL := rtl/wake_seq.sv
 SEQ_BENCH := benches/seq/wake_seq_tb.sv
 
-.PHONY: all seq cosim-check test signoff check wake clean
+.PHONY: all seq cosim-check test signoff check wake crossings clean
 
 all: $(BUILD)/wake_seq.v $(BUILD)/wake_seq.spice $(BUILD)/wake_seq.vvp $(BUILD)/seq/rtl.vvp $(BUILD)/seq/gate.vvp
 
@@ -133,6 +133,12 @@ wake: all
 	@signoff sim signoff/tough_hold.toml wake --corner tt
 	@PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/wake_plot.py build/signoff/tough_hold.sim.wake/spec/wake/tt_cload_4.7n_esr_5m/wake.dat build/wake_tt.png
 	@echo "wake: plot in build/wake_tt.png"
+
+# Corner crossings outside CI
+# Each bench runs once at each crossing through signoff sim, two simulations at a time.
+crossings: all
+	@mkdir -p $(BUILD)
+	@$(PYTHON) crossings/crossings.py crossings/tough_hold_crossings.toml | tee $(BUILD)/crossings.log
 
 clean:
 	rm -rf $(BUILD)

@@ -24,7 +24,7 @@ CROSSINGS = [
     ("start-up with a 1 ms supply ramp", ["tt", "slow", "fast"], ["startup_ramp"]),
 ]
 
-# figures that no row holds, printed for the record
+# Figures that no row holds
 EXTRA = {
     "sampler_step": ["tau_ns", "track_mv", "kick_mv", "idd_ua"],
     "wake_osc_clock": ["idd_run_ua"],
@@ -38,7 +38,7 @@ ROW = re.compile(r"^row (\S+), (met|missed) on the ([^:]+): (.*)$")
 
 
 def load(path):
-    """Configuration with its includes, as a list of tables, the file first."""
+    """Tables of a configuration and of its includes, the includes first."""
     with open(path, "rb") as handle:
         table = tomllib.load(handle)
     included = table.get("include", [])
@@ -74,12 +74,15 @@ def simulate(config, corner, bench):
     run = subprocess.run(command, capture_output=True, text=True)
     lines = (run.stdout + run.stderr).splitlines()
 
-    # figure lines and row verdicts
+    # Parse the figure lines and row verdicts
     figures = {}
     rows = []
+    unread = []
+    figure_line = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}(?: [^:]*)?: (.*)$")
     for line in lines:
-        if line.startswith(f"{bench} {corner}") and ": " in line:
-            for pair in line.split(": ", 1)[1].split(", "):
+        found = figure_line.match(line)
+        if found:
+            for pair in found.group(1).split(", "):
                 name, _, value = pair.partition("=")
                 figures.setdefault(name, []).append(value)
         match = ROW.match(line)
@@ -87,12 +90,16 @@ def simulate(config, corner, bench):
             name, verdict, source, text = match.groups()
             text = text.split(";")[0].replace(f" at {corner}", "")
             rows.append((name, verdict, source, text))
+        elif line.startswith("row ") or "ERROR" in line:
+            unread.append(line)
 
-    # A run with no figure, or a failed run with no missed row, did not run through.
-    failed = not figures or (run.returncode != 0 and not any(r[1] == "missed" for r in rows))
+    # A run with no figure, a verdict other than met or missed, or a failed run with no
+    # missed row did not run through.
+    missed = any(row[1] == "missed" for row in rows)
+    failed = not figures or bool(unread) or (run.returncode != 0 and not missed)
     seconds = time.monotonic() - start
     print(f"crossings: {bench} at {corner}, {'FAILED' if failed else 'done'} in {seconds:.0f} s", flush=True)
-    return {"figures": figures, "rows": rows, "failed": failed, "log": lines[-8:]}
+    return {"figures": figures, "rows": rows, "failed": failed, "log": unread or lines[-8:]}
 
 
 def describe(result, corner, bench, rows, results):
@@ -114,9 +121,9 @@ def describe(result, corner, bench, rows, results):
     for name in EXTRA.get(bench, []):
         parts.append(f"{name} {'/'.join(result['figures'].get(name, ['none']))}")
 
-    # sample step against the same corner's wake clock
+    # Compare the sample step with the same corner's wake clock
     clock = results.get((corner, "wake_osc_clock"))
-    if bench == "sampler_step" and clock and not clock["failed"]:
+    if bench == "sampler_step" and clock and "period_ns" in clock["figures"] and "tau_ns" in result["figures"]:
         tau = float(result["figures"]["tau_ns"][0])
         period = float(clock["figures"]["period_ns"][0])
         parts.append(f"{SAMPLE_TAUS} tau {SAMPLE_TAUS * tau / 1e3:.2f} us in {SAMPLE_CYCLES} WCLK cycles "
@@ -129,7 +136,7 @@ def main():
     rows = rows_of(config)
     corners = corners_of(config)
 
-    # one run for each corner and bench, the wake deck first because it is the longest
+    # List one run for each corner and bench, the wake deck first because it is the longest
     jobs = []
     for _, names, benches in CROSSINGS:
         for corner in names:
@@ -139,7 +146,7 @@ def main():
     jobs.sort(key=lambda job: job[1] != "wake")
     print(f"crossings: {len(jobs)} runs of {config}, {PARALLEL} at a time", flush=True)
 
-    # run them
+    # Run them two at a time
     start = time.monotonic()
     with ThreadPoolExecutor(PARALLEL) as pool:
         futures = {job: pool.submit(simulate, config, *job) for job in jobs}
@@ -147,7 +154,7 @@ def main():
     wall = time.monotonic() - start
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # table
+    # Print the table
     failures, missed = [], []
     print()
     for crossing, names, benches in CROSSINGS:
@@ -161,10 +168,10 @@ def main():
                     failures.append(f"{bench} at {corner}")
                 missed += [f"{name} ({bench} at {corner}, {crossing})" for name in bench_missed]
 
-    # summary
+    # Print the summary
     print()
     print(f"crossings: {len(jobs)} runs, {wall:.0f} s wall, {usage.ru_utime + usage.ru_stime:.0f} s CPU")
-    for item in failures:
+    for item in dict.fromkeys(failures):
         print(f"crossings: run failed: {item}")
     for item in dict.fromkeys(missed):
         print(f"crossings: row missed: {item}")

@@ -1,5 +1,7 @@
 """Bias start-up time after a supply ramp."""
 
+import sys
+
 import numpy as np
 
 from measure.common import print_figures
@@ -9,6 +11,11 @@ DESIGN_IREF = 5e-6
 
 BAND = 0.05
 FINAL_WINDOW = 10e-6
+
+# A dead reference reads as the time simulated after the ramp, a lower bound. The record must
+# run twice the specification's 20 us start-up limit past the ramp, so that bound always fails.
+LEAST_HOLD = 40e-6
+
 RAMP_LOW = 0.9
 RAMP_TOP = 0.99
 
@@ -43,19 +50,32 @@ def ramp_end(time, vdd):
     return top + (1 - RAMP_TOP) * final / slope
 
 
+def lower_bound(simulated, reason):
+    """The time simulated after the ramp, reported as a lower bound of the start-up time."""
+    print(f"startup: {reason}, so time_us is the {simulated * 1e6:.4g} us simulated after the ramp, "
+          "a lower bound", file=sys.stderr)
+    return float(simulated)
+
+
 def startup_time(time, vdd, iref, design=DESIGN_IREF):
-    """Time in seconds from the ramp end to where |IREF| last enters the band about its final value."""
+    """Time in seconds from the ramp end to where |IREF| last enters the band about its final value.
+
+    A reference that never enters the band, or settles below half its design value, has no start-up
+    time, and gets the time simulated after the ramp instead, so that its row fails.
+    """
     time = np.asarray(time, dtype=float)
     current = np.abs(np.asarray(iref, dtype=float))
     start = ramp_end(time, np.asarray(vdd, dtype=float))
-    if time[-1] - start < FINAL_WINDOW:
-        raise ValueError(f"the record ends {(time[-1] - start) * 1e6:.3g} us after the ramp, "
-                         f"less than the {FINAL_WINDOW * 1e6:g} us that the final value needs")
+    simulated = time[-1] - start
+    if simulated < LEAST_HOLD:
+        raise ValueError(f"the record ends {simulated * 1e6:.3g} us after the ramp, "
+                         f"less than the {LEAST_HOLD * 1e6:g} us that a dead reference needs to fail its row")
 
     # final value and the design floor
     final = float(np.mean(current[time >= time[-1] - FINAL_WINDOW]))
     if final < 0.5 * design:
-        raise ValueError(f"IREF settles at {final * 1e6:.3g} uA, below half the design value of {design * 1e6:g} uA")
+        return lower_bound(simulated, f"IREF settles at {final * 1e6:.3g} uA, "
+                                      f"below half the design value of {design * 1e6:g} uA")
 
     # last entry into the band after the ramp end
     after = time >= start
@@ -69,7 +89,7 @@ def startup_time(time, vdd, iref, design=DESIGN_IREF):
         return 0.0
     last = outside[-1]
     if last == t.size - 1:
-        raise ValueError("IREF never enters the band about its final value")
+        return lower_bound(simulated, "IREF never enters the band about its final value")
 
     # interpolate on the edge that was crossed
     edge = final * (1 + BAND) if i[last] > final else final * (1 - BAND)

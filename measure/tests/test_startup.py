@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from measure.startup import DESIGN_IREF, startup_time
+from measure.startup import DESIGN_IREF, LEAST_HOLD, startup_time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -93,23 +93,45 @@ def test_last_entry_counts(first, second):
     assert found == pytest.approx(22e-6, abs=0.03e-6)
 
 
-def test_stuck_off_reference_fails():
-    print("a reference that never starts")
-    with pytest.raises(ValueError, match="below half"):
-        startup_time(*record(lambda after: np.full_like(after, 1e-12)))
+def test_dead_reference_reads_the_time_after_the_ramp(capsys):
+    print("a reference that never starts, as with its start-up device on the wrong node")
+    found = startup_time(*record(lambda after: np.full_like(after, 2.3e-12)))
+    assert found == pytest.approx(50e-6, abs=0.1e-6)
+    assert "below half" in capsys.readouterr().err
 
 
-def test_low_final_value_fails():
+def test_low_final_value_reads_the_time_after_the_ramp(capsys):
     print("a reference that settles at 40% of its design value")
-    with pytest.raises(ValueError, match="below half"):
-        startup_time(*record(settling(1e-6, final=0.4 * DESIGN_IREF)))
+    found = startup_time(*record(settling(1e-6, final=0.4 * DESIGN_IREF)))
+    assert found == pytest.approx(50e-6, abs=0.1e-6)
+    assert "lower bound" in capsys.readouterr().err
 
 
-def test_current_that_never_settles_fails():
+def test_final_value_just_above_half_is_timed():
+    print("a reference that settles at 60% of its design value")
+    found = startup_time(*record(settling(2e-6, final=0.6 * DESIGN_IREF)))
+    assert found == pytest.approx(2e-6 * math.log(20), abs=0.03e-6)
+
+
+def test_current_that_never_settles_reads_the_time_after_the_ramp(capsys):
     print("a current that rings 20% about its mean to the end")
     ringing = lambda after: DESIGN_IREF * (1 + 0.2 * np.sign(np.sin(2 * np.pi * after / 1e-6)))
-    with pytest.raises(ValueError, match="never enters"):
-        startup_time(*record(ringing))
+    found = startup_time(*record(ringing, hold=70e-6))
+    assert found == pytest.approx(70e-6, abs=0.1e-6)
+    assert "never enters" in capsys.readouterr().err
+
+
+def test_record_too_short_for_a_lower_bound_fails():
+    print(f"a dead reference held for less than {LEAST_HOLD * 1e6:g} us after the ramp")
+    with pytest.raises(ValueError, match="record ends"):
+        startup_time(*record(lambda after: np.zeros_like(after), hold=LEAST_HOLD - 5e-6))
+
+
+def test_supply_that_never_ramps_fails():
+    print("a supply that stays at 0 V")
+    time = np.arange(0, 150e-6, STEP)
+    with pytest.raises(ValueError, match="final supply"):
+        startup_time(time, np.zeros_like(time), np.zeros_like(time))
 
 
 def test_script_prints_the_figure(tmp_path):
@@ -123,13 +145,16 @@ def test_script_prints_the_figure(tmp_path):
     assert float(value) == pytest.approx(2 * math.log(20), abs=0.2)
 
 
-def test_script_fails_on_a_stuck_off_record(tmp_path):
+def test_script_prints_a_lower_bound_for_a_dead_reference(tmp_path):
     print("the script on a record of a reference that never starts")
     time, vdd, iref = record(lambda after: np.zeros_like(after))
     write_record(tmp_path, time[::10], vdd[::10], iref[::10])
     result = run_script(tmp_path)
-    assert result.returncode != 0
-    assert "time_us" not in result.stdout
+    assert result.returncode == 0, result.stderr
+    name, value = result.stdout.strip().split(" = ")
+    assert name == "time_us"
+    assert float(value) == pytest.approx(50, abs=0.2)
+    assert "lower bound" in result.stderr
 
 
 def test_script_fails_on_a_missing_record(tmp_path):

@@ -208,6 +208,42 @@ Open risk
    ngspice's error "time reversal in Icarus Shim VPI". It has not come back
    in the runs since. A run that shows it fails, since signoff reads the error.
 
+Steps on VREF during the output step
+------------------------------------
+
+For about 1.1 us after EN_OUT rises (1.3 us at slow), VREF climbs in steps
+of up to 20 mV rather than as a smooth slew. The steps look like the wake
+clock, but they are not caused by it. The wake deck was run by hand at tt
+and slow for 25 us, from the run decks that ``signoff sim`` writes, with the
+bias lines and the OTA's inner nodes saved as well (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - WCLK period
+     - Spacing of the steps
+     - Bias line movement, oscillator running, output stage off
+   * - tt
+     - 249 ns
+     - 114 to 128 ns
+     - under 0.44 mV peak to peak on VB1 to VB4
+   * - slow
+     - 309 ns
+     - 124 to 166 ns, growing as VREF nears its value
+     - not saved in that run
+
+While the error on the input pair is large, stage 3 swings v3 from rail to
+rail and the class-AB output device M15 conducts in bursts of up to 2.2 mA.
+Each burst moves the 4.7 nF load by one step. The bursts are the inner
+Miller loop (Cc/2 through the current buffers, stages 2 and 3 with RD2-CD2)
+in large signal, and they stop once the error falls into the stages' linear
+range. Their rate does not follow WCLK, and the oscillator moves the bias
+lines by less than 0.5 mV, so the suspected path through VB1 and VB2 is not
+the cause. No row moves: the bursts end more than 2 us before VREF enters
+its 0.5 mV band, and the wake clock stops at run entry. The small-signal
+stability of the same inner loop is held by the rows of the ``step`` bench.
+
 Phase margin at 1 uF (stretch row)
 --------------------------------------
 

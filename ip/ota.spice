@@ -74,29 +74,4 @@ xs15 s15 en_outb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=
 xm16 OUT v1 s16 VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=161 ps=161
 xs16 s16 EN_OUT VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
-* estimated wire loads
-cw1  tail VSS 2f
-cw2  f1 VSS 2f
-cw3  f2 VSS 2f
-cw4  d1 VSS 2f
-cw5  n1 VSS 2f
-cw6  n2 VSS 2f
-cw7  v1 VSS 2f
-cw8  v2 VSS 2f
-cw9  v3 VSS 2f
-cw10 x1 VSS 2f
-cw11 x2 VSS 2f
-cw13 s11 VSS 2f
-cw14 s15 VSS 2f
-cw15 s16 VSS 2f
-cw16 en_otab VSS 2f
-cw17 en_outb VSS 2f
-cw18 s0 VSS 2f
-cw19 s3 VSS 2f
-cw20 s4 VSS 2f
-cw21 s12 VSS 2f
-cw22 INP VSS 10f
-cw23 INN VSS 10f
-cw24 OUT VSS 10f
-
 .ends ota

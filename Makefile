@@ -11,15 +11,17 @@ LIBERTY := $(CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(CELLS)/spice/sky130_fd_sc_hd.spice
 CELL_VERILOG := $(CELLS)/verilog/primitives.v $(CELLS)/verilog/sky130_fd_sc_hd.v
 PYTHON ?= python3
+# the kit's Python, which has the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python3
 IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 
 BUILD := build
 RTL := rtl/wake_seq.sv
 SEQ_BENCH := benches/seq/wake_seq_tb.sv
 
-.PHONY: all seq cosim-check test signoff check wake crossings clean
+.PHONY: all seq cosim-check test signoff check wake layout crossings clean
 
-all: $(BUILD)/wake_seq.v $(BUILD)/wake_seq.spice $(BUILD)/wake_seq.vvp $(BUILD)/seq/rtl.vvp $(BUILD)/seq/gate.vvp
+all: $(BUILD)/wake_seq.v $(BUILD)/wake_seq.spice $(BUILD)/wake_seq.vvp $(BUILD)/seq/rtl.vvp $(BUILD)/seq/gate.vvp layout
 
 # Synthesis onto sky130_fd_sc_hd
 # The arming latch is kept as a black box and typed as the kit's dlrtn cell,
@@ -68,6 +70,12 @@ $(BUILD)/seq/gate.vvp: $(SEQ_BENCH) $(BUILD)/wake_seq.v
 	@echo "iverilog: compiling the testbench on the gate netlist"
 	@iverilog -g2012 -Wno-timescale -DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY=#1 \
 	  -s wake_seq_tb -o $@ $(SEQ_BENCH) $(BUILD)/wake_seq.v $(CELL_VERILOG)
+
+# Drawn OTA core
+# Always rebuilt, because a planted fault patches the script and then runs this target.
+layout:
+	@mkdir -p $(BUILD)/layout
+	@$(PYTHON_EXE) layout/ota.py $(BUILD)/layout/ota.gds
 
 # Run both and sum the figures
 # A run that stops without its summary line fails the target.

@@ -1,0 +1,727 @@
+"""Drawn OTA core"""
+
+import sys
+
+import klayout.db as kdb
+
+# kit layers (GDS layer, datatype)
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
+    "rpm": (86, 20),
+    "li.label": (67, 5), "met1.label": (68, 5), "met2.label": (69, 5),
+    "met3.label": (70, 5), "met4.label": (71, 5),
+    "li.pin": (67, 16), "met1.pin": (68, 16), "met2.pin": (69, 16),
+    "met3.pin": (70, 16), "met4.pin": (71, 16),
+}
+
+# rule values (nm)
+SD = 290
+ENDCAP = 130
+GATE_GAP = 350
+BAR = 330
+CONTACT = 170
+LICON_PITCH = 340
+MCON_PITCH = 360
+VIA1 = 150
+VIA2 = 200
+VIA3 = 200
+VIA3_PITCH = 2000
+TAP = 410
+IMPLANT = 125
+WELL = 180
+LVT = 180
+BUS = 320
+TRUNK = 400
+ISLAND_GAP = 400
+CLEAR = 700
+LEVEL_PITCH = 600
+TRUNK_PITCH = 800
+
+# res_high_po of w = 0.35 um with a 0.19 x 2.0 um contact slot in each head
+RESISTOR_WIDTH = 350
+RESISTOR_HEAD = 2160
+RESISTOR_SLOT = 2000
+RESISTOR_PITCH = 1000
+RESISTOR_BAR_MAX = 84000
+
+
+def snap(value, grid=5):
+    return int(round(value / grid)) * grid
+
+
+class Canvas:
+    """A cell with the kit's layers."""
+
+    def __init__(self, name):
+        self.layout = kdb.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.index[layer]).insert(kdb.Box(x1, y1, x2, y2))
+        return (x1, y1, x2, y2)
+
+    def square(self, layer, x, y, size):
+        half = size / 2
+        return self.box(layer, x - half, y - half, x + half, y + half)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index[layer + ".label"]).insert(kdb.Text(text, kdb.Trans(snap(x), snap(y))))
+
+    def pin(self, layer, text, x1, y1, x2, y2):
+        self.box(layer, x1, y1, x2, y2)
+        self.box(layer + ".pin", x1, y1, x2, y2)
+        self.label(layer, text, (x1 + x2) / 2, (y1 + y2) / 2)
+
+    def write(self, path):
+        self.layout.write(path)
+
+
+def centres(start, stop, size, pitch, margin):
+    """Centres of as many cuts of size as fit in start..stop, margin clear at each end."""
+    room = stop - start - 2 * margin
+    count = max(1, int((room - size) // pitch) + 1)
+    first = (start + stop) / 2 - (count - 1) * pitch / 2
+    return [snap(first + index * pitch) for index in range(count)]
+
+
+def cuts(canvas, layer, x1, y1, x2, y2, size, pitch, margin):
+    for x in centres(x1, x2, size, pitch, margin):
+        for y in centres(y1, y2, size, pitch, margin):
+            canvas.square(layer, x, y, size)
+
+
+# Contacts and vias, each with the metal on both sides
+
+def via1(canvas, x, y):
+    canvas.square("via1", x, y, VIA1)
+    canvas.box("met1", x - 145, y - 160, x + 145, y + 160)
+    canvas.box("met2", x - 160, y - 160, x + 160, y + 160)
+
+
+def via2(canvas, x, y):
+    canvas.square("via2", x, y, VIA2)
+    canvas.box("met2", x - 160, y - 185, x + 160, y + 185)
+    canvas.box("met3", x - 200, y - 200, x + 200, y + 200)
+
+
+def via3(canvas, x, y):
+    canvas.square("via3", x, y, VIA3)
+    canvas.box("met3", x - 200, y - 200, x + 200, y + 200)
+    canvas.box("met4", x - 200, y - 200, x + 200, y + 200)
+
+
+def stack(canvas, x, y, top):
+    """Vias from met1 up to met2, met3 or met4 at one point."""
+    via1(canvas, x, y)
+    if top >= 3:
+        via2(canvas, x, y)
+        canvas.box("met3", x - 200, y - 350, x + 200, y + 350)
+    if top >= 4:
+        via3(canvas, x, y)
+
+
+def bus(canvas, y, x1, x2, layer="met2"):
+    return canvas.box(layer, x1, y - BUS / 2, x2, y + BUS / 2)
+
+
+def trunk(canvas, x, y1, y2, layer="met3"):
+    return canvas.box(layer, x - TRUNK / 2, y1, x + TRUNK / 2, y2)
+
+
+# MOS transistors
+
+class Mos:
+    def __init__(self, kind, x, y, w, l, columns, gates):
+        self.kind = kind
+        self.x, self.y, self.w, self.l = x, y, w, l
+        self.nets = columns
+        self.gates = gates
+        self.width = len(gates) * l + len(columns) * SD
+        self.box = (x, y, x + self.width, y + w)
+        self.columns = [(x + SD / 2 + index * (SD + l), net) for index, net in enumerate(columns)]
+        self.fingers = [(x + SD + index * (SD + l), net) for index, net in enumerate(gates)]
+        self.bars = {}
+
+
+def mos(canvas, kind, x, y, w, l, columns, gates, sides=None, tie=None):
+    """Fingers of one diffusion island. columns: source and drain nets left to right;
+    gates: one net for each finger; sides: the bar side of each gate net (top or bottom);
+    tie: a rail that the gate bar is joined to in local interconnect (a dummy)."""
+    if isinstance(gates, str):
+        gates = [gates] * (len(columns) - 1)
+    assert len(gates) == len(columns) - 1
+    sides = sides or {}
+    device = Mos(kind, x, y, w, l, columns, gates)
+    canvas.box("diff", *device.box)
+
+    # contact the source and drain columns
+    for cx, net in device.columns:
+        cuts(canvas, "licon", cx - 85, y, cx + 85, y + w, CONTACT, LICON_PITCH, 80)
+        canvas.box("li", cx - 85, y, cx + 85, y + w)
+        cuts(canvas, "mcon", cx - 85, y, cx + 85, y + w, CONTACT, MCON_PITCH, 80)
+        canvas.box("met1", cx - 145, y, cx + 145, y + w)
+
+    # join each gate net's fingers on a bar
+    for net in dict.fromkeys(gates):
+        side = sides.get(net, "top")
+        xs = [fx for fx, name in device.fingers if name == net]
+        x1, x2 = min(xs), max(xs) + l
+        if tie is not None:
+            x1, x2 = x, x + device.width
+        if x2 - x1 < BAR:
+            middle = (x1 + x2) / 2
+            x1, x2 = middle - BAR / 2, middle + BAR / 2
+        if side == "top":
+            y1 = y + w + GATE_GAP
+        else:
+            y1 = y - GATE_GAP - BAR
+        bar = (x1, y1, x2, y1 + BAR)
+        device.bars[net] = bar
+        canvas.box("poly", *bar)
+        cuts(canvas, "licon", *bar, CONTACT, LICON_PITCH, 80)
+        canvas.box("npc", x1 - 20, y1 - 20, x2 + 20, y1 + BAR + 20)
+        canvas.box("li", *bar)
+        cuts(canvas, "mcon", *bar, CONTACT, MCON_PITCH, 80)
+        canvas.box("met1", *bar)
+        for fx, name in device.fingers:
+            if name != net:
+                continue
+            if side == "top":
+                canvas.box("poly", fx, y - ENDCAP, fx + l, y1 + BAR)
+            else:
+                canvas.box("poly", fx, y1, fx + l, y + w + ENDCAP)
+
+    # tie a dummy's gate to its columns
+    if tie is not None:
+        bar = device.bars[tie]
+        for cx, net in device.columns:
+            if bar[1] > y:
+                canvas.box("li", cx - 85, y + w, cx + 85, bar[1] + 1)
+            else:
+                canvas.box("li", cx - 85, bar[3] - 1, cx + 85, y)
+    return device
+
+
+def implant(canvas, kind, boxes):
+    """Select, and the lvt marker, over a group of islands."""
+    x1 = min(b[0] for b in boxes) - IMPLANT
+    y1 = min(b[1] for b in boxes) - IMPLANT
+    x2 = max(b[2] for b in boxes) + IMPLANT
+    y2 = max(b[3] for b in boxes) + IMPLANT
+    canvas.box("psdm" if kind.startswith("pfet") else "nsdm", x1, y1, x2, y2)
+    if kind.endswith("lvt"):
+        canvas.box("lvtn", x1 - LVT + IMPLANT, y1 - LVT + IMPLANT, x2 + LVT - IMPLANT, y2 + LVT - IMPLANT)
+
+
+def tap_strip(canvas, kind, x1, y1, x2, y2):
+    """A contacted tap strip: p-tap for the substrate, n-tap for the n-well."""
+    canvas.box("tap", x1, y1, x2, y2)
+    canvas.box("psdm" if kind == "ptap" else "nsdm", x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
+    cuts(canvas, "licon", x1, y1, x2, y2, CONTACT, LICON_PITCH, 120)
+    canvas.box("li", x1, y1, x2, y2)
+    cuts(canvas, "mcon", x1, y1, x2, y2, CONTACT, MCON_PITCH, 120)
+    canvas.box("met1", x1, y1, x2, y2)
+
+
+def ring(canvas, kind, x1, y1, x2, y2):
+    """Tap ring whose outer edge is x1, y1, x2, y2."""
+    tap_strip(canvas, kind, x1, y1, x2, y1 + TAP)
+    tap_strip(canvas, kind, x1, y2 - TAP, x2, y2)
+    tap_strip(canvas, kind, x1, y1 + TAP, x1 + TAP, y2 - TAP)
+    tap_strip(canvas, kind, x2 - TAP, y1 + TAP, x2, y2 - TAP)
+
+
+# Poly resistor
+
+def resistor(canvas, x, top, length, first="left"):
+    """res_high_po of w = 0.35 um as horizontal bars of equal length stacked down from top,
+    joined in series by local interconnect at alternate ends. The first terminal is bar 0's
+    head on the side first. Returns both terminal heads and the outline."""
+    count = -(-nm(length) // RESISTOR_BAR_MAX)
+    bar = snap(nm(length) / count)
+    heads = []
+    for index in range(count):
+        y2 = top - index * RESISTOR_PITCH
+        y1 = y2 - RESISTOR_WIDTH
+        canvas.box("polyres", x, y1, x + bar, y2)
+        canvas.box("poly", x - RESISTOR_HEAD, y1, x + bar + RESISTOR_HEAD, y2)
+        pair = {"left": (x - RESISTOR_HEAD, y1, x, y2), "right": (x + bar, y1, x + bar + RESISTOR_HEAD, y2)}
+        for head in pair.values():
+            middle = (head[0] + head[2]) / 2
+            canvas.box("licon", middle - RESISTOR_SLOT / 2, y1 + 80, middle + RESISTOR_SLOT / 2, y2 - 80)
+            canvas.box("li", *head)
+        heads.append(pair)
+
+    # join the bars at alternate ends
+    side = "right" if first == "left" else "left"
+    for index in range(count - 1):
+        upper, lower = heads[index][side], heads[index + 1][side]
+        canvas.box("li", upper[0], lower[1], upper[2], upper[3])
+        side = "left" if side == "right" else "right"
+
+    outline = (x - RESISTOR_HEAD - 200, top - (count - 1) * RESISTOR_PITCH - RESISTOR_WIDTH - 200,
+               x + bar + RESISTOR_HEAD + 200, top + 200)
+    canvas.box("rpm", *outline)
+    canvas.box("psdm", outline[0] + 75, outline[1] + 75, outline[2] - 75, outline[3] - 75)
+    canvas.box("npc", outline[0] + 105, outline[1] + 105, outline[2] - 105, outline[3] - 105)
+    return heads[0][first], heads[-1][side], outline
+
+
+def head_contact(canvas, head):
+    """mcon and met1 on a resistor head; returns the centre."""
+    x, y = centre_of(head)
+    cuts(canvas, "mcon", head[0], head[1], head[2], head[3], CONTACT, MCON_PITCH, 90)
+    canvas.box("met1", head[0], head[1] - 30, head[2], head[3] + 30)
+    return x, y
+
+
+# MIM capacitor
+
+def mim(canvas, x, y, side):
+    """cap_mim_m3_1 of side x side um: capm top plate on met4 through a via3 grid,
+    met3 bottom plate 0.14 um larger all round. Returns the capm box."""
+    plate = canvas.box("capm", x, y, x + side, y + side)
+    canvas.box("met3", x - 140, y - 140, x + side + 140, y + side + 140)
+    canvas.box("met4", x, y, x + side, y + side)
+    cuts(canvas, "via3", x, y, x + side, y + side, VIA3, VIA3_PITCH, 200)
+    return plate
+
+
+# Rows on tap rings, and the met2 levels and met3 trunks that join them
+
+class Router:
+    """Horizontal met2 buses at fixed levels and vertical met3 trunks, one of each for a net where needed."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.buses = {}
+        self.trunks = {}
+        self.landings = {}
+
+    def via(self, net, x, y):
+        via1(self.canvas, x, y)
+        self.buses.setdefault((net, y), []).append(x)
+
+    def reach(self, net, x, y):
+        self.buses.setdefault((net, y), []).append(x)
+
+    def land(self, net, y):
+        x = self.trunks[net]
+        via2(self.canvas, x, y)
+        self.buses.setdefault((net, y), []).append(x)
+        self.landings.setdefault(net, []).append(y)
+
+    def extend(self, net, y):
+        self.landings.setdefault(net, []).append(y)
+
+    def finish(self):
+        for (net, y), xs in self.buses.items():
+            bus(self.canvas, y, min(xs) - BUS / 2, max(xs) + BUS / 2)
+        for net, ys in self.landings.items():
+            trunk(self.canvas, self.trunks[net], min(ys) - TRUNK / 2, max(ys) + TRUNK / 2)
+
+
+class Row:
+    """Islands of one type on one tap ring. Source and drain nets get met2 levels over the
+    islands (place = "over") or below them ("below"); gate bars are on top, with a met1 riser
+    to a met2 level above each bar."""
+
+    def __init__(self, canvas, router, kind, x1, x2, y0, nets, gates, place="over", height=0):
+        self.canvas, self.router, self.kind = canvas, router, kind
+        self.x1, self.x2, self.y0 = x1, x2, y0
+        self.rail = "VSS" if kind.startswith("nfet") else "VDD"
+        self.devices = []
+        start = y0 + TAP + CLEAR
+        if place == "over":
+            self.diff = start
+            self.levels = {net: start + 500 + index * LEVEL_PITCH for index, net in enumerate(nets)}
+            self.top = start + height
+        else:
+            self.levels = {net: start + index * LEVEL_PITCH for index, net in enumerate(nets)}
+            self.top = start + len(nets) * LEVEL_PITCH + height
+        self.place = place
+        self.height = height
+        bar_top = self.top + GATE_GAP + BAR
+        self.gate_levels = {net: bar_top + 500 + index * LEVEL_PITCH for index, net in enumerate(gates)}
+        self.y1 = bar_top + 500 + max(len(gates) - 1, 0) * LEVEL_PITCH + BUS / 2 + CLEAR + TAP
+
+    def add(self, x, w, l, columns, gates, tie=False):
+        y = self.diff if self.place == "over" else self.top - w
+        kind = self.kind
+        device = mos(self.canvas, kind, x, y, w, l, columns, gates if not tie else self.rail,
+                     tie=self.rail if tie else None)
+        self.devices.append(device)
+        return device
+
+    def dummy(self, x, w, l):
+        return self.add(x, w, l, [self.rail, self.rail], self.rail, tie=True)
+
+    def finish(self):
+        canvas, router = self.canvas, self.router
+        for device in self.devices:
+            for x, net in device.columns:
+                y = self.levels[net]
+                if y < device.y:
+                    canvas.box("met1", x - 145, y - 160, x + 145, device.y)
+                router.via(net, x, y)
+            for net, bar in device.bars.items():
+                if net == self.rail:
+                    continue
+                y = self.gate_levels[net]
+                x = (bar[0] + bar[2]) / 2
+                canvas.box("met1", x - 145, bar[1], x + 145, y + 160)
+                router.via(net, x, y)
+
+        # take the rail level to both ring sides
+        if self.rail in self.levels:
+            y = self.levels[self.rail]
+            for x in (self.x1 + TAP / 2, self.x2 - TAP / 2):
+                router.via(self.rail, x, y)
+
+        implant(self.canvas, self.kind, [device.box for device in self.devices])
+        ring(self.canvas, "ptap" if self.rail == "VSS" else "ntap", self.x1, self.y0, self.x2, self.y1)
+
+    def land(self, net):
+        """Land the net's trunk on every level of this row that carries the net."""
+        if net in self.levels:
+            self.router.land(net, self.levels[net])
+        if net in self.gate_levels:
+            self.router.land(net, self.gate_levels[net])
+
+
+def islands(row, x, specs):
+    """Place islands left to right from x; each spec is (w, l, columns, gates) or ("dummy", w, l)."""
+    for spec in specs:
+        if spec[0] == "dummy":
+            device = row.dummy(x, spec[1], spec[2])
+        else:
+            device = row.add(x, *spec)
+        x += device.width + ISLAND_GAP
+
+
+# Sizes that a designer would change (um), each as its device in ip/ota.spice
+
+RD1_LENGTH = 754
+RD2_LENGTH = 215
+CC_SIDE = 89.3
+CD1_SIDE = 22.2
+CD2_SIDE = 31.5
+PAIR_FINGER = 5         # M1, M2: 8 fingers each, in two rows
+SOURCE_FINGER = 20      # M3, M4: 8 fingers each
+MIRROR_FINGER = 12      # M9, M10, M14: 4 fingers each, M11: 2
+
+
+def nm(value):
+    return snap(value * 1000)
+
+
+def centre_of(box):
+    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
+def build():
+    canvas = Canvas("ota")
+    router = Router(canvas)
+    margin = TAP + CLEAR
+
+    # take the core width from the stage 1 source row
+    unit = 2 * nm(8) + 3 * SD
+    source_row = 2 * (nm(8) + 2 * SD) + 8 * unit + (2 * nm(4) + 3 * SD) + (nm(4) + 2 * SD) + 11 * ISLAND_GAP
+    core = 2 * margin + source_row
+    axis = snap(core / 2)
+    right = core - margin
+
+    # place the enable nfets, clamps and stage 2 switch
+    small_n = Row(canvas, router, "nfet", 0, core, 0,
+                  ["VSS", "en_otab", "s11", "en_outb", "v1", "d1"],
+                  ["EN_OTA", "EN_OUT", "en_otab", "en_outb"], place="below", height=nm(2))
+    islands(small_n, right - nm(14), [
+        (nm(0.5), nm(0.15), ["VSS", "en_otab"], "EN_OTA"),      # xien_n
+        (nm(2), nm(0.15), ["VSS", "s11"], "EN_OTA"),            # xs11
+        (nm(0.5), nm(0.15), ["VSS", "en_outb"], "EN_OUT"),      # xiout_n
+        (nm(1), nm(0.15), ["VSS", "v1"], "en_otab"),            # xkv1
+        (nm(1), nm(0.15), ["VSS", "d1"], "en_otab"),            # xkd1
+        (nm(1), nm(0.15), ["d1", "v1"], "en_outb"),             # xhn
+    ])
+
+    # place the current buffers' nfets and the stage 4 pull-down
+    stage_n = Row(canvas, router, "nfet", 0, core, small_n.y1 - TAP,
+                  ["VSS", "n1", "d1", "n2", "v1", "s16", "OUT"],
+                  ["VB3", "v1", "EN_OUT"], height=nm(10))
+    islands(stage_n, axis, [
+        (nm(6), nm(0.5), ["n1", "d1", "n1", "d1", "n1"], "VB3"),                         # M7
+        (nm(6), nm(0.5), ["n2", "v1", "n2", "v1", "n2"], "VB3"),                         # M8
+    ])
+    islands(stage_n, right - nm(18), [
+        (nm(10), nm(1), ["s16", "OUT"] * 4 + ["s16"], "v1"),                             # M16
+        (nm(10), nm(0.15), ["VSS", "s16", "VSS"], "EN_OUT"),                             # xs16
+    ])
+
+    # place the mirror: M9 and M10 in ABBA, M14 and M11 beside them
+    mirror = Row(canvas, router, "nfet", 0, core, stage_n.y1 - TAP,
+                 ["VSS", "v3", "n1", "n2", "s11", "v2"], ["d1", "v1"], height=nm(MIRROR_FINGER))
+    w, l = nm(MIRROR_FINGER), nm(6)
+    mirror_row = 2 * (l + 2 * SD) + (12 * l + 13 * SD) + (2 * l + 3 * SD) + 3 * ISLAND_GAP
+    islands(mirror, right - mirror_row, [
+        ("dummy", w, l),
+        (w, l, ["VSS", "n1", "VSS", "n2", "VSS", "n2", "VSS", "n1", "VSS", "v3", "VSS", "v3", "VSS"], "d1"),   # M9 M10 M14
+        (w, l, ["s11", "v2", "s11"], "v1"),                                             # M11
+        ("dummy", w, l),
+    ])
+
+    # place the source switches, enable pfets and clamps in the n-well
+    well_bottom = mirror.y1 + 800
+    small_p = Row(canvas, router, "pfet", 0, core, well_bottom,
+                  ["VDD", "s3", "s4", "s12", "en_otab", "v2", "v3", "en_outb", "d1", "v1"],
+                  ["en_otab", "EN_OTA", "EN_OUT"], place="below", height=nm(5))
+    islands(small_p, axis - nm(26), [
+        (nm(5), nm(0.15), ["VDD", "s3", "VDD"], "en_otab"),     # xs3
+        (nm(5), nm(0.15), ["VDD", "s4", "VDD"], "en_otab"),     # xs4
+    ])
+    islands(small_p, right - nm(12), [
+        (nm(2), nm(0.15), ["VDD", "s12"], "en_otab"),           # xs12
+        (nm(1), nm(0.15), ["VDD", "en_otab"], "EN_OTA"),        # xien_p
+        (nm(1), nm(0.15), ["VDD", "v2"], "EN_OTA"),             # xkv2
+        (nm(1), nm(0.15), ["VDD", "v3"], "EN_OTA"),             # xkv3
+        (nm(1), nm(0.15), ["VDD", "en_outb"], "EN_OUT"),        # xiout_p
+        (nm(1), nm(0.15), ["d1", "v1"], "EN_OUT"),              # xhp
+    ])
+
+    # place the current buffers' pfets, stage 3 and the stage 4 pull-up
+    stage_p = Row(canvas, router, "pfet", 0, core, small_p.y1 - TAP,
+                  ["VDD", "f1", "d1", "f2", "v1", "v3", "s15", "OUT"],
+                  ["VB2", "v2", "en_outb", "v3"], height=nm(10))
+    islands(stage_p, axis - snap((2 * (6 * nm(0.5) + 7 * SD) + ISLAND_GAP) / 2), [
+        (nm(10), nm(0.5), ["f1", "d1"] * 3 + ["f1"], "VB2"),    # M5
+        (nm(10), nm(0.5), ["f2", "v1"] * 3 + ["f2"], "VB2"),    # M6
+    ])
+    islands(stage_p, right - nm(14), [
+        (nm(10), nm(0.5), ["VDD", "v3", "VDD"], "v2"),          # M13
+        (nm(10), nm(0.15), ["VDD", "s15"] * 2 + ["VDD"], "en_outb"),   # xs15
+        (nm(10), nm(0.5), ["s15", "OUT"] * 5 + ["s15"], "v3"),  # M15
+    ])
+
+    # place the stage 1 sources, M3 (A) and M4 (B) in ABBA BAAB, then M12
+    sources = Row(canvas, router, "pfet", 0, core, stage_p.y1 - TAP,
+                  ["VDD", "s3", "f1", "s4", "f2", "s12", "v2"], ["VB1"], height=nm(SOURCE_FINGER))
+    w, l = nm(SOURCE_FINGER), nm(8)
+    a = (w, l, ["s3", "f1", "s3"], "VB1")
+    b = (w, l, ["s4", "f2", "s4"], "VB1")
+    islands(sources, margin, [
+        ("dummy", w, l), a, b, b, a, b, a, a, b, ("dummy", w, l),
+        (nm(16), nm(4), ["s12", "v2", "s12"], "VB1"),           # M12
+        ("dummy", nm(16), nm(4)),
+    ])
+
+    rows = [small_n, stage_n, mirror, small_p, stage_p, sources]
+    for row in rows:
+        row.finish()
+    canvas.box("nwell", -WELL, well_bottom - WELL, core + WELL, sources.y1 + WELL)
+
+    # place the input pair, M1 (A) and M2 (B) in ABBA over BAAB on a shared tail
+    # The two rows face each other, so one INN bar serves both and the INP bars lie outside.
+    pair_y0 = sources.y1 + 800
+    lower = pair_y0 + margin + 1000
+    upper = lower + nm(PAIR_FINGER) + 2 * GATE_GAP + 2 * BAR - BAR
+    w, l = nm(PAIR_FINGER), nm(1.7)
+    main = 8 * l + 9 * SD
+    end = l + 2 * SD
+    start = axis - snap(main / 2) - ISLAND_GAP - end
+    pair = []
+    for y, columns, gates, sides in (
+            (upper, ["tail", "f2", "tail", "f1", "tail", "f1", "tail", "f2", "tail"],
+             ["INP"] * 2 + ["INN"] * 4 + ["INP"] * 2, {"INN": "bottom"}),
+            (lower, ["tail", "f1", "tail", "f2", "tail", "f2", "tail", "f1", "tail"],
+             ["INN"] * 2 + ["INP"] * 4 + ["INN"] * 2, {"INP": "bottom"})):
+        x = start
+        pair.append(mos(canvas, "nfet_lvt", x, y, w, l, ["VSS", "VSS"], "VSS", tie="VSS"))
+        x += end + ISLAND_GAP
+        pair.append(mos(canvas, "nfet_lvt", x, y, w, l, columns, gates, sides=sides))
+        x += main + ISLAND_GAP
+        pair.append(mos(canvas, "nfet_lvt", x, y, w, l, ["VSS", "VSS"], "VSS", tie="VSS"))
+    implant(canvas, "nfet_lvt", [device.box for device in pair])
+
+    # place the tail source and its switch clear of the lvt marker
+    x = start + 2 * (end + ISLAND_GAP) + main + nm(1.5)
+    tail = mos(canvas, "nfet", x, lower, nm(4), nm(2), ["tail", "s0"], "VB4")
+    x += tail.width + ISLAND_GAP
+    tail_switch = mos(canvas, "nfet", x, lower, nm(1), nm(0.15), ["s0", "VSS"], "EN_OTA", sides={"EN_OTA": "bottom"})
+    implant(canvas, "nfet", [tail.box, tail_switch.box])
+
+    # join the pair's columns on levels over each row
+    pair_levels = {}
+    for y in (lower, upper):
+        pair_levels[y] = {net: y + 500 + index * LEVEL_PITCH for index, net in enumerate(["VSS", "tail", "f1", "f2", "s0"])}
+    for device in pair + [tail, tail_switch]:
+        levels = pair_levels[device.y]
+        for x, net in device.columns:
+            y = levels[net]
+            if y + 160 > device.y + device.w:
+                canvas.box("met1", x - 145, device.y + device.w, x + 145, y + 160)
+            router.via(net, x, y)
+    pair_y1 = upper + w + GATE_GAP + BAR + 1000 + margin
+    for y in (lower, upper):
+        for x in (TAP / 2, core - TAP / 2):
+            router.via("VSS", x, pair_levels[y]["VSS"])
+    ring(canvas, "ptap", 0, pair_y0, core, pair_y1)
+
+    top = pair_y1
+
+    # set the trunk columns, the input stage's near the axis and the later stages' at the right
+    trunks = {
+        "INP": axis - 2400, "f1": axis - 1200, "tail": axis, "f2": axis + 1200, "INN": axis + 2400,
+        "d1": axis + 4000, "v1": axis + 4800, "n1": axis + 5600, "n2": axis + 6400,
+        "VB1": axis - 14000, "VB2": axis - 14800, "VDD": axis - 15600,
+        "s3": axis - 22000, "s4": axis - 22800, "VSS": TAP / 2,
+        "VB4": centre_of(tail.bars["VB4"])[0], "EN_OTA": centre_of(tail_switch.bars["EN_OTA"])[0],
+    }
+    for index, net in enumerate(["v2", "v3", "OUT", "s11", "s12", "en_otab", "en_outb", "EN_OUT", "VB3"]):
+        trunks[net] = right - nm(16) + index * TRUNK_PITCH
+    router.trunks = trunks
+
+    # land the trunks on the row levels
+    spans = {
+        "f1": [sources, stage_p], "f2": [sources, stage_p],
+        "d1": [stage_p, small_p, mirror, stage_n, small_n],
+        "v1": [stage_p, small_p, mirror, stage_n, small_n],
+        "n1": [mirror, stage_n], "n2": [mirror, stage_n],
+        "VB1": [sources], "VB2": [stage_p], "s3": [sources, small_p], "s4": [sources, small_p],
+        "v2": [sources, stage_p, small_p, mirror], "v3": [stage_p, small_p, mirror],
+        "OUT": [stage_p, stage_n], "s11": [mirror, small_n], "s12": [sources, small_p],
+        "en_otab": [small_p, small_n], "en_outb": [stage_p, small_p, small_n],
+        "EN_OUT": [small_p, stage_n, small_n], "EN_OTA": [small_p, small_n], "VB3": [stage_n],
+    }
+    for net, span in spans.items():
+        for row in span:
+            row.land(net)
+    for net in ("f1", "f2", "tail"):
+        for y in (lower, upper):
+            router.land(net, pair_levels[y][net])
+
+    # land the trunks on the input stage's gate bars
+    def bar_landing(net, bar):
+        x = trunks[net]
+        y = (bar[1] + bar[3]) / 2
+        if not bar[0] + 160 <= x <= bar[2] - 160:
+            canvas.box("met1", min(x - 160, bar[0]), bar[1], max(x + 160, bar[2]), bar[3])
+        router.via(net, x, y)
+        router.land(net, y)
+
+    upper_main, lower_main = pair[1], pair[4]
+    bar_landing("INP", upper_main.bars["INP"])
+    bar_landing("INP", lower_main.bars["INP"])
+    bar_landing("INN", upper_main.bars["INN"])
+    bar_landing("VB4", tail.bars["VB4"])
+    bar_landing("EN_OTA", tail_switch.bars["EN_OTA"])
+
+    # land the supply trunks on the rings
+    def ring_landing(net, y):
+        x = trunks[net]
+        via1(canvas, x, y)
+        router.land(net, y)
+
+    ring_landing("VDD", sources.y1 - TAP / 2)
+    for y in (TAP / 2, mirror.y1 - TAP / 2, pair_y0 + TAP / 2):
+        ring_landing("VSS", y)
+
+    # place Cc/2 twice, mirrored about the pair's axis, and join their bottom plates below them
+    cc = nm(CC_SIDE)
+    cc_y = top - 140 - cc
+    left_cc = mim(canvas, -2140 - cc, cc_y, cc)
+    right_cc = mim(canvas, core + 2140, cc_y, cc)
+    out_y = cc_y - 700
+    for plate in (left_cc, right_cc):
+        canvas.box("met3", plate[0] - 140, out_y - 300, plate[2] + 140, plate[1])
+        for x in centres(plate[0], plate[2], VIA3, nm(10), 500):
+            via3(canvas, x, out_y)
+    canvas.box("met4", left_cc[0], out_y - 200, right_cc[2], out_y + 200)
+    via3(canvas, trunks["OUT"], out_y)
+    router.extend("OUT", out_y)
+
+    # strap the top plates to f2 and n2
+    f2_y = sources.levels["f2"]
+    canvas.box("met4", left_cc[2] - 1000, f2_y - 200, trunks["f2"] + 200, f2_y + 200)
+    via3(canvas, trunks["f2"], f2_y)
+    n2_y = mirror.levels["n2"]
+    canvas.box("met4", trunks["n2"] - 200, n2_y - 200, right_cc[0] + 1000, n2_y + 200)
+    via3(canvas, trunks["n2"], n2_y)
+
+    # place RD1-CD1 and RD2-CD2 under the right Cc/2
+    column = core + 2140
+    rd1_top = out_y - 300 - 2500
+    rd1_v1, rd1_x1, rd1_box = resistor(canvas, column + RESISTOR_HEAD + 200, rd1_top, RD1_LENGTH, first="left")
+    rd2_top = rd1_box[1] - 1500 - 200
+    rd2_v2, rd2_x2, rd2_box = resistor(canvas, column + RESISTOR_HEAD + 200, rd2_top, RD2_LENGTH, first="right")
+    cd_top = rd2_box[1] - 2000
+    cd2 = mim(canvas, column, cd_top - nm(CD2_SIDE), nm(CD2_SIDE))
+    cd1 = mim(canvas, column + cc - nm(CD1_SIDE), cd_top - nm(CD1_SIDE), nm(CD1_SIDE))
+
+    # join v1 from the stage 4 gate level to RD1
+    x, y = head_contact(canvas, rd1_v1)
+    v1_y = stage_n.gate_levels["v1"]
+    router.reach("v1", core + 1000, v1_y)
+    via1(canvas, core + 1000, v1_y)
+    canvas.box("met1", core + 855, y - 145, core + 1145, v1_y)
+    canvas.box("met1", core + 855, y - 145, x, y + 145)
+
+    # join RD1 to CD1's top plate and RD2 to CD2's
+    for head, plate in ((rd1_x1, cd1), (rd2_x2, cd2)):
+        x, y = head_contact(canvas, head)
+        stack(canvas, x, y, 4)
+        canvas.box("met4", x - 200, plate[3] - 1000, x + 200, y + 200)
+
+    # join v2 to RD2 and CD1's bottom plate, below the stage 4 gate bars
+    v2_y = snap((stage_n.levels["OUT"] + stage_n.top) / 2)
+    router.extend("v2", v2_y)
+    router.land("v2", v2_y)
+    x, y = head_contact(canvas, rd2_v2)
+    router.via("v2", x, v2_y)
+    canvas.box("met1", x - 145, y, x + 145, v2_y)
+    tab = cd1[0] + 1500
+    canvas.box("met3", tab - 200, cd1[3], tab + 200, v2_y + 200)
+    via2(canvas, tab, v2_y)
+    router.reach("v2", tab, v2_y)
+
+    # join v3 to CD2's bottom plate under the core
+    v3_y = -1500
+    router.extend("v3", v3_y)
+    router.land("v3", v3_y)
+    canvas.box("met3", core + 800, v3_y - 200, cd2[0], v3_y + 200)
+    via2(canvas, core + 1000, v3_y)
+    router.reach("v3", core + 1000, v3_y)
+
+    router.finish()
+
+    # pin the ports at the cell's top and bottom edges and label the nets that the benches probe
+    box = canvas.cell.bbox()
+    for net in ("VB1", "VB2", "VDD", "INP", "INN", "VB4"):
+        x = trunks[net]
+        trunk(canvas, x, min(router.landings[net]), box.top)
+        canvas.pin("met3", net, x - TRUNK / 2, box.top - 2 * TRUNK, x + TRUNK / 2, box.top)
+    for net in ("VSS", "EN_OTA", "EN_OUT", "VB3", "OUT"):
+        x = trunks[net]
+        trunk(canvas, x, box.bottom, max(router.landings[net]))
+        canvas.pin("met3", net, x - TRUNK / 2, box.bottom, x + TRUNK / 2, box.bottom + 2 * TRUNK)
+    for net, row in (("v1", stage_n), ("v2", mirror), ("v3", mirror), ("d1", stage_p)):
+        canvas.label("met2", net, trunks[net], row.levels[net])
+    return canvas, core, top
+
+
+def main():
+    path = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ota.gds"
+    canvas, core, top = build()
+    canvas.write(path)
+    box = canvas.cell.bbox()
+    print(f"layout: wrote {path}, {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+
+
+if __name__ == "__main__":
+    main()

@@ -47,6 +47,7 @@ RESISTOR_HEAD = 2160
 RESISTOR_SLOT = 2000
 RESISTOR_PITCH = 1000
 RESISTOR_BAR_MAX = 84000
+RPM_WIDTH = 1270
 
 
 def snap(value, grid=5):
@@ -267,8 +268,8 @@ def resistor(canvas, x, top, length, first="left"):
         canvas.box("li", upper[0], lower[1], upper[2], upper[3])
         side = "left" if side == "right" else "right"
 
-    outline = (x - RESISTOR_HEAD - 200, top - (count - 1) * RESISTOR_PITCH - RESISTOR_WIDTH - 200,
-               x + bar + RESISTOR_HEAD + 200, top + 200)
+    bottom = min(top - (count - 1) * RESISTOR_PITCH - RESISTOR_WIDTH - 200, top + 200 - RPM_WIDTH)
+    outline = (x - RESISTOR_HEAD - 200, bottom, x + bar + RESISTOR_HEAD + 200, top + 200)
     canvas.box("rpm", *outline)
     canvas.box("psdm", outline[0] + 75, outline[1] + 75, outline[2] - 75, outline[3] - 75)
     canvas.box("npc", outline[0] + 105, outline[1] + 105, outline[2] - 105, outline[3] - 105)
@@ -676,7 +677,9 @@ def build():
     for head, plate in ((rd1_x1, cd1), (rd2_x2, cd2)):
         x, y = head_contact(canvas, head)
         stack(canvas, x, y, 4)
-        canvas.box("met4", x - 200, plate[3] - 1000, x + 200, y + 200)
+        landing = min(max(x, plate[0] + 1000), plate[2] - 1000)
+        canvas.box("met4", min(x, landing) - 200, y - 200, max(x, landing) + 200, y + 200)
+        canvas.box("met4", landing - 200, plate[3] - 1000, landing + 200, y + 200)
 
     # join v2 to RD2 and CD1's bottom plate, below the stage 4 gate bars
     v2_y = snap((stage_n.levels["OUT"] + stage_n.top) / 2)

@@ -685,9 +685,13 @@ def build():
     v2_y = snap((stage_n.levels["OUT"] + stage_n.top) / 2)
     router.extend("v2", v2_y)
     router.land("v2", v2_y)
+    # The riser runs up beside both serpentines, not over RD1's heads, so it stays off x1
+    # whatever the lengths of RD1 and RD2.
     x, y = head_contact(canvas, rd2_v2)
-    router.via("v2", x, v2_y)
-    canvas.box("met1", x - 145, y, x + 145, v2_y)
+    riser = max(rd1_box[2], rd2_box[2]) + 500
+    canvas.box("met1", x - 145, y - 145, riser + 145, y + 145)
+    router.via("v2", riser, v2_y)
+    canvas.box("met1", riser - 145, y - 145, riser + 145, v2_y)
     tab = cd1[0] + 1500
     canvas.box("met3", tab - 200, cd1[3], tab + 200, v2_y + 200)
     via2(canvas, tab, v2_y)

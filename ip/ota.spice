@@ -38,10 +38,12 @@ xm8  v1 VB3 n2 VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps
 xm9  n1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.9 as=13.9 pd=96.6 ps=96.6
 xm10 n2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.9 as=13.9 pd=96.6 ps=96.6
 
-* hybrid cascode compensation: Cc/2 = 16 pF from OUT into each current buffer, bottom plate on OUT
-* Cc = 32 pF with gm1 near 60 uS
-xcc1 f2 OUT sky130_fd_pr__cap_mim_m3_1 w=89.3 l=89.3
-xcc2 n2 OUT sky130_fd_pr__cap_mim_m3_1 w=89.3 l=89.3
+* hybrid cascode compensation: Cc/2 = 20 pF from OUT into each current buffer, bottom plate on OUT
+* Cc = 40 pF with gm1 near 60 uS. At ss with res and cap low, gm1 grows as the bias resistor
+* falls while the output pole at 100 nF stays put; 16 pF left 46.7 deg there, extracted. Each is drawn
+* 111.6 by 89.3 um, no taller than the core.
+xcc1 f2 OUT sky130_fd_pr__cap_mim_m3_1 w=111.6 l=89.3
+xcc2 n2 OUT sky130_fd_pr__cap_mim_m3_1 w=111.6 l=89.3
 
 * stage 2: M11 is a replica of the mirror at half current, so the pair balances at v1 = VGS(M9)
 xm11 v2 v1 s11 VSS sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.6 ps=48.6
@@ -58,9 +60,10 @@ xm13 v3 v2 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=4
 * d1 moves with v2 and against v1, so this sink pulls harder whenever v3 must fall. A copy of
 * M9 at its density, 20 uA. A capacitor-coupled sink was tried first and stored a slow error.
 xm14 v3 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=6 ad=13.9 as=13.9 pd=96.6 ps=96.6
-* RD2-CD2 around stage 3, 200 kohm and 2 pF. Between 260 and 320 kohm the inner Miller loop
-* starts to oscillate near 3 MHz at 4.7 nF, which the loop gain at INN does not show.
-xrd2 v2 x2 VSS sky130_fd_pr__res_high_po w=0.35 l=215
+* RD2-CD2 around stage 3, 150 kohm and 2 pF. RD2 sets the damping of the inner Miller loop,
+* which the loop gain at INN does not show: with Cc/2 = 20 pF and the extracted wiring, 200 kohm
+* rang at 1 mV at fast and 4.7 nF; 150 kohm is quiet at every corner and keeps 17 dB of gain margin.
+xrd2 v2 x2 VSS sky130_fd_pr__res_high_po w=0.35 l=161
 xcd2 x2 v3 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * output held off balance: while EN_OUT is low, v1 sits at d1, its balance level, so stages 2

@@ -286,13 +286,14 @@ def head_contact(canvas, head):
 
 # MIM capacitor
 
-def mim(canvas, x, y, side):
-    """cap_mim_m3_1 of side x side um: capm top plate on met4 through a via3 grid,
-    met3 bottom plate 0.14 um larger all round. Returns the capm box."""
-    plate = canvas.box("capm", x, y, x + side, y + side)
-    canvas.box("met3", x - 140, y - 140, x + side + 140, y + side + 140)
-    canvas.box("met4", x, y, x + side, y + side)
-    cuts(canvas, "via3", x, y, x + side, y + side, VIA3, VIA3_PITCH, 200)
+def mim(canvas, x, y, width, height=None):
+    """cap_mim_m3_1 of width x height um (square if no height): capm top plate on met4 through
+    a via3 grid, met3 bottom plate 0.14 um larger all round. Returns the capm box."""
+    height = width if height is None else height
+    plate = canvas.box("capm", x, y, x + width, y + height)
+    canvas.box("met3", x - 140, y - 140, x + width + 140, y + height + 140)
+    canvas.box("met4", x, y, x + width, y + height)
+    cuts(canvas, "via3", x, y, x + width, y + height, VIA3, VIA3_PITCH, 200)
     return plate
 
 
@@ -411,8 +412,10 @@ def islands(row, x, specs):
 # Sizes that a designer would change (um), each as its device in ip/ota.spice
 
 RD1_LENGTH = 754
-RD2_LENGTH = 215
-CC_SIDE = 89.3
+RD2_LENGTH = 161
+# Cc/2 no taller than the core, so that the OUT strap and v2's tab pass below the plates
+CC_WIDTH = 111.6
+CC_HEIGHT = 89.3
 CD1_SIDE = 22.2
 CD2_SIDE = 31.5
 PAIR_FINGER = 5         # M1, M2: 8 fingers each, in two rows
@@ -634,10 +637,10 @@ def build():
         ring_landing("VSS", y)
 
     # place Cc/2 twice, mirrored about the pair's axis, and join their bottom plates below them
-    cc = nm(CC_SIDE)
-    cc_y = top - 140 - cc
-    left_cc = mim(canvas, -2140 - cc, cc_y, cc)
-    right_cc = mim(canvas, core + 2140, cc_y, cc)
+    cc = nm(CC_WIDTH)
+    cc_y = top - 140 - nm(CC_HEIGHT)
+    left_cc = mim(canvas, -2140 - cc, cc_y, cc, nm(CC_HEIGHT))
+    right_cc = mim(canvas, core + 2140, cc_y, cc, nm(CC_HEIGHT))
     out_y = cc_y - 700
     for plate in (left_cc, right_cc):
         canvas.box("met3", plate[0] - 140, out_y - 300, plate[2] + 140, plate[1])

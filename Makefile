@@ -19,7 +19,7 @@ BUILD := build
 RTL := rtl/wake_seq.sv
 SEQ_BENCH := benches/seq/wake_seq_tb.sv
 
-.PHONY: all seq cosim-check test signoff check wake layout crossings clean
+.PHONY: all seq cosim-check test signoff check wake layout layout-plot crossings clean
 
 all: $(BUILD)/wake_seq.v $(BUILD)/wake_seq.spice $(BUILD)/wake_seq.vvp $(BUILD)/seq/rtl.vvp $(BUILD)/seq/gate.vvp layout
 
@@ -141,6 +141,10 @@ wake: all
 	@signoff sim signoff/tough_hold.toml wake --corner tt
 	@PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/wake_plot.py build/signoff/tough_hold.sim.wake/spec/wake/tt_cload_4.7n_esr_5m/wake.dat build/wake_tt.png
 	@echo "wake: plot in build/wake_tt.png"
+
+# Picture of the drawn OTA with its size; doc/plots/ota_layout.png is a copy of it
+layout-plot: layout
+	@$(PYTHON_EXE) doc/plots/layout_plot.py $(BUILD)/layout/ota.gds $(BUILD)/ota_layout.png
 
 # Corner crossings outside CI
 # Each bench runs once at each crossing through signoff sim, two simulations at a time.

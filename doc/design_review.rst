@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before design work started. The reviewers had only the
 requirements and the plan, and reported faults that they could show with a
 failing case. A second reading of the plan and the specification added cases
-S1 to S5. Each row below names the test or run that covers the fix, or the
-part that it waits for. Bench and row names are those of
-``signoff/tough_hold.toml``.
+S1 to S5. The first transistor-level cut was reviewed next (C1 to C6), and
+then the plan of the drawn OTA core (D1 to D4). Each row below names the test
+or run that covers the fix, or the part that it waits for. Bench and row names
+are those of ``signoff/tough_hold.toml``, except where ``signoff/ota.toml`` is
+named.
 
 Findings of the first review
 ----------------------------
@@ -52,7 +54,8 @@ Findings of the first review
      - high
      - The drawn core gets a configuration of kind analog of its own and its
        layout key in the models configuration.
-     - waits for the OTA layout (pending)
+     - ``signoff/ota.toml`` (drc, lvs, pex and ``ota_phase_margin`` on the
+       extracted core); the layout fault ``cc_strap_wrong_net``, caught by lvs
    * - R5
      - The level that stage 2 needs and the balance level of the folded
        cascode drift apart by about 0.34 V, which gave 1.1 mV of systematic
@@ -94,7 +97,8 @@ Findings of the first review
      - medium
      - Counts budgeted at 1.8 and 8.5 MHz, 15.5 us at the slowest clock.
      - ``wake`` bench at the slow corner; ``seq`` bench at 1.8 and 8.5 MHz;
-       the clock crossings wait for ``make crossings`` (pending)
+       ``make crossings`` at the slowest and fastest clock (design notes,
+       Corner crossings)
    * - R11
      - No block bench gave the model its clock, slew, injection or droop, so
        the model ran 19 % slow at fast.
@@ -155,3 +159,132 @@ Cases of the second reading
        that their sum with the REFIN kick fits 0.35 mV.
      - ``wake`` bench, row ``refresh_step``; sampler targets in the design
        notes
+
+Findings of the review of the first cut
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - An inner Miller loop oscillated at 3.4 MHz with 6 mV on VREF while the
+       loop gain at INN read 87 deg at 4.7 nF. Only a hand-run block deck
+       guarded it, and no transient ran at 10 or 100 nF, so a slip in RD2 or
+       a few fF on v2 or v3 could bring it back with every loop row passing.
+     - high
+     - A closed-loop ``step`` bench: the buffer in unity gain with the bias
+       chain and the load, a 1 mV step at REFIN through its 10 kohm, at every
+       corner and each locked load (4.7, 10 and 100 nF; 5 and 50 mohm). Rows
+       of the project's own: ``step_ripple`` (peak to peak of the late
+       ripple, at most 0.05 mV) and ``step_overshoot`` (at most 0.18 mV), both
+       well inside the 0.5 mV settling band.
+     - ``step`` bench; ``measure/tests/test_step.py``; the planted fault
+       ``rd2_at_rd1_length`` (RD2 drawn at RD1's 754 um), caught by
+       ``step_ripple`` with 5.8 mV at fast, 4.7 nF on the extracted core. The
+       same bench caught a real ringing of 1.0 mV at fast, 4.7 nF when Cc/2
+       was first raised to 20 pF (design notes).
+   * - C2
+     - The planted start-up fault kills the reference, the start-up script
+       then gave no figure, and signoff counts a missing figure as an error,
+       not a catch, so the only start-up fault was never caught.
+     - high
+     - A reference that never enters its band gives the time simulated after
+       the ramp as its start-up time, a lower bound that fails the row.
+     - ``startup`` bench; ``measure/tests/test_startup.py`` with a dead
+       reference; ``startup_wrong_node`` caught by ``bias_startup`` (50 us at
+       every corner)
+   * - C3
+     - The loop and offset decks echoed an error when no balanced operating
+       point was found and then printed their figures, so a railed state
+       still gave a phase margin or an offset. The retry block was repeated in
+       both decks.
+     - medium
+     - One include, ``benches/balanced_op.spice``, holds the retries; a run
+       still railed after them quits with exit status 1 before any record is
+       written.
+     - ``loop`` and ``offset`` benches; a hand run of the ``loop`` deck at tt,
+       4.7 nF, with the balance test edited to fail always: ngspice printed
+       the four retries and the error, exited with status 1 and wrote no
+       ``loop.dat``
+   * - C4
+     - The phase margin falls steeply above 100 nF, and the extraction adds
+       capacitance on the compensation nodes, while an integrator cannot see
+       from the README where the buffer stops being stable.
+     - medium
+     - No limit changes. The extracted margin at the worst corner is set
+       against the schematic's.
+     - ``loop`` bench on the extracted OTA (design notes, Schematic and
+       extracted figures); the curve of phase margin against load from 4.7 nF
+       to 1 uF waits for the datasheet
+   * - C5
+     - No bench disturbs VDD, although a PHY's own supply steps couple through
+       the hold switch network and the output stage onto VREF.
+     - medium
+     - Supply rejection from VDD to VREF at 4.7 and 100 nF, and a
+       supply-step transient while holding.
+     - waits for the datasheet
+   * - C6
+     - During the output step VREF rises in steps that look like the wake
+       clock, whose current is mirrored from VB1 and VB2.
+     - low
+     - Explained, no change: the steps are bursts of the class-AB output
+       device in the inner loop's large-signal range, not kicks from the
+       oscillator, and they end before VREF enters its band.
+     - design notes, Steps on VREF during the output step (hand runs of the
+       wake deck at tt and slow with the bias lines saved)
+
+Findings of the review of the drawn core's plan
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The OTA schematic held 23 estimated wire-load capacitors, which LVS
+       refuses as ideal elements, and an end dummy with its gate on VSS that
+       shared a diffusion with M1's drain would be kept as an extra device.
+     - high
+     - The wire loads left ``ip/ota.spice``. Every dummy in ``layout/ota.py``
+       has gate, drain and source on one net behind a diffusion break.
+     - lvs of ``signoff/ota.toml``, matched; the layout fault
+       ``cc_strap_wrong_net``, caught by lvs
+   * - D2
+     - ``rd1_short`` patched ``ip/ota.spice`` only, so once the models
+       configuration simulates the extraction of the unchanged GDS, it changes
+       nothing simulated.
+     - high
+     - A circuit fault in the drawn OTA patches ``layout/ota.py`` with the
+       schematic and rebuilds the layout (``build = "make layout"``). A fault
+       aimed at a row of the project's own names that row.
+     - ``rd1_short`` caught by ``phase_margin`` (40.9 deg at fast, 100 nF) and
+       ``rd2_at_rd1_length`` caught by ``step_ripple``, both on the extracted
+       core; the model-moving fault in a block that stays a schematic waits
+       for the model
+   * - D3
+     - No block deck holds VREF with the OTA off, so the model's power-down
+       droop would come from the sampler's hold droop and could be 50 times
+       off the ``pd`` bench's figure.
+     - medium
+     - A power-down block deck in the model command.
+     - waits for the model
+   * - D4
+     - The wake-up time is mostly the sequence that the model shares with the
+       transistors, so a charge injection 20 times wrong or a missing slew
+       limit hardly moves the model's settle time.
+     - medium
+     - The model command prints the refresh step and the VREF error over the
+       settled period from the model and from the transistors, held to rows
+       of the project's own on their difference.
+     - waits for the model

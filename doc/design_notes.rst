@@ -1,97 +1,294 @@
 Design notes
 ============
 
-These notes keep what the first transistor-level cut of tough-hold met on the
-way: each design failure with its cause and fix, the figure of every row at
-tt, and what each bench costs. All figures are from the schematic. The row figures are those of the
-``signoff run`` inside the ``.ci/run`` of 2026-12-23 on a fresh clone; the
-others come from the runs that each note names.
+These notes keep what the transistor-level design of tough-hold met on the
+way: each design failure with its cause and fix, the figure of every row from
+the schematic and from the extracted OTA, the drawn core, the corner
+crossings, and what each bench costs. No figure here comes from a model; the
+real-number model is not built yet.
 
-Figures at tt
--------------
+The figures come from these runs, all of 2026-12-24 on the design of commit
+7cb05b8 (Cc/2 = 20 pF, RD2 = 150 kohm):
+
+* Run S: ``signoff sim signoff/tough_hold.toml loop offset wake pd startup
+  step rewake seq --schematic -j 7``, every block from its schematic.
+* Run E: ``signoff run signoff/tough_hold.toml``, with the OTA extracted from
+  ``build/layout/ota.gds`` (wiring capacitance only) and the other blocks
+  (``beta_ref``, ``bias_gen``, ``wake_osc``, ``sampler`` and the standard
+  cells of the sequencer) from their SPICE, as the run's notes list them.
+  signoff words every figure of this configuration as "on the schematic";
+  its notes are what tell which cells were extracted.
+* Run A: ``signoff run signoff/ota.toml``, the drawn core alone.
+* Run X: ``make crossings``, with the OTA extracted as in run E.
+
+Schematic and extracted figures
+-------------------------------
+
+Each figure is the worst over the corners tt, slow and fast and over the
+loads of the row. The corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, -40 C,
+res and cap high) and fast (ff, 1.98 V, 105 C, res and cap low).
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Figure at tt
-     - Worst of the three corners
+     - Limit
+     - Schematic, run S
+     - Extracted OTA, run E
    * - ``phase_margin``
-     - 60.0 deg at 100 nF, 87.6 deg at 4.7 nF
-     - 56.7 deg, fast, 100 nF
+     - at least 50 deg
+     - 65.4 deg, fast, 100 nF
+     - 66.5 deg, fast, 100 nF
    * - ``gain_margin``
-     - 19.7 dB at 100 nF
-     - 19.0 dB, fast, 100 nF
+     - at least 6 dB
+     - 17.3 dB, fast, 100 nF
+     - 17.7 dB, fast, 100 nF
    * - ``dc_gain``
-     - 197.0 dB
+     - at least 100 dB
      - 190.0 dB, fast
+     - 189.9 dB, fast
    * - ``unity_gain_frequency``
-     - 301 kHz
-     - 214 kHz, slow
+     - at least 150 kHz
+     - 170.7 kHz, slow
+     - 165.6 kHz, slow
    * - ``phase_margin_1u`` (stretch)
-     - -3.9 deg, missed
-     - -4.5 deg, slow
+     - at least 45 deg
+     - -4.5 deg, fast, missed
+     - -1.6 deg, fast, missed
+   * - ``ota_phase_margin`` (``signoff/ota.toml``)
+     - at least 50 deg
+     - (extracted only)
+     - 66.5 deg, fast, 100 nF, run A
    * - ``wake_settle``
-     - 7.9 us
-     - 10.3 us, slow
-   * - ``vref_error_tt``, ``vref_error``
-     - 0.047 mV
+     - at most 20 us
+     - 10.19 us, slow
+     - 10.24 us, slow
+   * - ``vref_error_tt``
+     - at most 2 mV
+     - 0.047 mV, tt
+     - 0.047 mV, tt
+   * - ``vref_error``
+     - at most 2 mV
+     - 0.053 mV, slow
      - 0.053 mV, slow
    * - ``active_current``
-     - 186 uA
-     - (tt only)
+     - at most 600 uA
+     - 185.6 uA, tt
+     - 187.9 uA, tt
    * - ``offset_sigma``
-     - 1.21 mV
+     - at most 2.5 mV
      - 1.31 mV, slow
-   * - ``pd_current_tt``, ``pd_current_fast``
+     - 2.01 mV, slow
+   * - ``pd_current_tt``
+     - at most 0.5 uA
      - 0.0013 uA
-     - 0.18 uA, fast
+     - 0.0013 uA
+   * - ``pd_current_fast``
+     - at most 5 uA
+     - 0.176 uA
+     - 0.175 uA
    * - ``pd_droop`` (stretch)
-     - 0.0001 mV/ms
+     - at most 2 mV/ms
      - 0.040 mV/ms, fast
+     - 0.029 mV/ms, fast
    * - ``bias_startup``
+     - at most 20 us
      - 0 us
      - 0 us
    * - ``sequencer_bench``, ``sequencer_reset``
-     - 0 and 0
-     - (one corner)
+     - 0
+     - 0 and 0 (RTL and gate netlist, one corner)
+     - (no analog block)
    * - ``refresh_step``
-     - 0.17 mV
-     - 0.19 mV, fast
+     - at most 0.5 mV
+     - 0.138 mV, fast
+     - 0.153 mV, fast
    * - ``refresh_follow``
-     - 2.01 us
-     - 2.01 us
+     - at least 1.9 us
+     - 2.008 us, slow
+     - 2.008 us, slow
    * - ``top_settle``
-     - 8.4 us
-     - 9.5 us, slow
+     - at most 20 us
+     - 12.86 us, slow
+     - 13.10 us, slow
    * - ``rewake_settle``
-     - 8.5 us
-     - 10.7 us, slow
-   * - ``rewake_pd_current_tt``, ``rewake_pd_current_fast``
-     - 0.004 uA
-     - 0.18 uA, fast
+     - at most 20 us
+     - 15.23 us, tt
+     - 11.87 us, slow
+   * - ``rewake_pd_current_tt``
+     - at most 0.5 uA
+     - 0.0040 uA
+     - 0.0052 uA
+   * - ``rewake_pd_current_fast``
+     - at most 5 uA
+     - 0.177 uA
+     - 0.177 uA
+   * - ``step_ripple`` (own row)
+     - at most 0.05 mV
+     - 0.00007 mV, slow, 100 nF
+     - 0.00008 mV, slow, 100 nF
+   * - ``step_overshoot`` (own row)
+     - at most 0.18 mV
+     - 0.00001 mV, slow, 100 nF
+     - 0.00002 mV, slow, 100 nF
    * - ``model_wake`` and the five flow rows
-     - not built
-     - pending
+     - 
+     - not built, pending
+     - not built, pending
 
-The offset bench without mismatch (a hand run of ``benches/offset.spice``)
-gave a systematic offset of 2.9 uV at tt, 1.9 uV at slow and 6.5 uV at fast.
-Stage 2's input device is a replica of the stage 1 mirror at the same current
-density, so the balance level of the folded cascode and the level that stage 2
-needs are both one VGS and move together.
+Against the design before the change of Cc/2 and RD2 (Cc/2 = 16 pF, RD2 =
+200 kohm), whose schematic with estimated wire loads gave 56.7 deg and
+19.0 dB at fast and 100 nF in the CI run of 2026-12-23, the extraction of that
+drawn core gave 57.7 deg (fast, 100 nF) and 15.7 dB (fast, 4.7 nF) with the
+loop bench (a hand run of ``signoff sim signoff/tough_hold.toml loop``). The
+wiring adds 4.1 pF in all, mostly on nodes that the compensation already
+loads, and the phase margin did not fall; the gain margin at 4.7 nF fell by
+3.3 dB. The change of Cc/2 and RD2 came from the crossings (see below).
 
-Cost of the benches at tt
--------------------------
+The offset sigma rose from 1.31 to 2.01 mV at slow in the extraction. The
+drawn pair is eight fingers of 5 um a device, where the schematic has one
+40 um device, and the kit's mismatch for a 5 um finger is larger: a hand run
+of the offset bench at tt with only the schematic's pair split into eight
+5 um fingers gave 1.54 mV against 1.21 mV (``signoff sim ... offset
+--schematic --corner tt``). The sources and mirror are drawn as fingers too.
+The row keeps 0.49 mV in hand.
 
-One ngspice run takes one thread. CPU time for one run at tt, from
-``/usr/bin/time`` and from the user time of ``signoff sim``: ``loop`` about 1 s
-a load point (eight points), ``offset`` about 0.4 s a sample (30 samples),
-``wake`` about 17 s, ``pd`` 4.5 s, ``startup`` 3 s, ``seq`` 2 s (Icarus, RTL
-and gate netlist), ``rewake`` 243 s. The ``rewake`` bench dominates, because
-it runs the sequencer as transistors with a 2 ns step limit. The whole of
-``.ci/run`` on a fresh clone, with an empty HOME, took 405 s on 8 cores on
-2026-12-23 (``signoff run``: 272 s for the rows, 11 s for the faults) and
-ended in SIGNOFF OPEN, with only the items of ``signoff/pending`` open.
+The ``rewake_settle`` figures at tt differ between runs S and E (15.2 and
+7.8 us), more than any other row. The second wake-up starts from the state
+that power-down left on the stage nodes; the cause of the spread was not
+traced. Both stay under 20 us, and this row has the smallest margin of the
+settling rows.
+
+The offset bench without mismatch (a hand run of ``benches/offset.spice`` on
+the schematic of 2026-12-23) gave a systematic offset of 2.9 uV at tt, 1.9 uV
+at slow and 6.5 uV at fast. Stage 2's input device is a replica of the stage
+1 mirror at the same current density, so the balance level of the folded
+cascode and the level that stage 2 needs are both one VGS and move together.
+
+Drawn OTA core
+--------------
+
+``layout/ota.py`` draws the whole ``ota`` subcircuit from the kit's layers with
+``klayout.db``; ``make layout`` writes ``build/layout/ota.gds``. The cell is
+399.95 by 138.50 um, 55 395 um2 (run A's ``ota.area_um2``), most of it the two
+Cc/2 plates.
+
+.. image:: plots/ota_layout.png
+
+(``doc/plots/ota_layout.png`` is a copy of what ``make layout-plot`` writes with
+``doc/plots/layout_plot.py``.)
+
+Matching as drawn: the lvt input pair in common centroid, eight 5 um fingers a
+device, ABBA over BAAB in two rows on a shared tail, with end dummies; the PMOS
+sources M3 and M4 in ABBA BAAB with end dummies and M12 beside them; the NMOS
+mirror M9 and M10 in ABBA in one island with M14, M11 beside it, end dummies
+on both sides; the current buffers M5 and M6, M7 and M8 in matched pairs; the two Cc/2 mirrored about the pair's
+axis, bottom plates joined below them on OUT; RD1 and RD2 as ``res_high_po``
+serpentines; CD1 and CD2 with their bottom plates on the stage outputs; a
+substrate ring and n-well rings; ports labelled on metal. Every dummy has its
+gate, drain and source on one net behind a diffusion break, so LVS does not
+keep it as a device.
+
+Run A: drc passed with no violation (Magic's full rules and the kit's KLayout
+deck; density rules and antenna rules were not run, as its notes say), lvs
+matched 40 devices and 11 ports, pex extracted 4098 fF of wiring
+capacitance and no resistance, and ``ota_phase_margin`` was met at every
+corner. The layout fault ``cc_strap_wrong_net`` (a Cc/2 strap landed on the
+other folding node) was caught by lvs.
+
+Corner crossings
+----------------
+
+``make crossings`` (run X, outside CI) runs each block's shortest bench once
+at each crossing, two simulations at a time, with the OTA extracted. It took
+276 s of wall time and 565 s of CPU for 38 runs, and met every binding row.
+The stretch row ``phase_margin_1u`` was missed at every crossing, as at the
+corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Corner
+     - Loop: PM and GM at worst load, UGF at 4.7 nF
+     - Wake: settle, VREF error, refresh step
+     - Wake clock period, first edge
+     - Sampler injection, droop
+     - Start-up
+   * - slow and hot
+     - ss, 1.62 V, 105 C, res and cap high
+     - 74.8 deg, 20.0 dB, 171.9 kHz
+     - 9.45 us, 0.084 mV, 0.071 mV
+     - 311.7 ns, 0.98 us
+     - -0.010 mV, -1.45 mV/ms
+     - 0 us
+   * - fast and hot at low supply, fastest clock
+     - ff, 1.62 V, 105 C, res and cap low
+     - 64.2 deg, 17.2 dB, 299.8 kHz
+     - 6.28 us, 0.078 mV, 0.118 mV
+     - 196.5 ns, 0.70 us
+     - 0.029 mV, -1.82 mV/ms
+     - 0 us
+   * - fast and cold
+     - ff, 1.98 V, -40 C, res and cap low
+     - 64.2 deg, 16.6 dB, 308.8 kHz
+     - 6.82 us, 0.080 mV, 0.194 mV
+     - 194.2 ns, 0.93 us
+     - -0.052 mV, -0.60 mV/ms
+     - 0 us
+   * - passives against transistors
+     - ss, 1.62 V, -40 C, res and cap low
+     - 57.5 deg, 15.0 dB, 289.8 kHz
+     - 6.64 us, 0.053 mV, 0.130 mV
+     - 194.1 ns, 1.05 us
+     - -0.022 mV, -0.60 mV/ms
+     - 0 us
+   * - passives against transistors
+     - ff, 1.98 V, 105 C, res and cap high
+     - 76.7 deg, 16.9 dB, 180.1 kHz
+     - 10.00 us, 0.055 mV, 0.107 mV
+     - 335.7 ns, 0.96 us
+     - 0.026 mV, -1.45 mV/ms
+     - 0 us
+   * - slowest clock
+     - slow (ss, 1.62 V, -40 C, res and cap high)
+     - 71.7 deg, 18.6 dB, 165.6 kHz
+     - 10.24 us, 0.053 mV, 0.076 mV
+     - 308.6 ns, 1.49 us
+     - -0.029 mV, -0.48 mV/ms
+     - 0 us
+   * - slowest clock at high supply
+     - ss, 1.98 V, -40 C, res and cap high
+     - 74.0 deg, 19.0 dB, 181.1 kHz
+     - 10.69 us, 0.065 mV, 0.106 mV
+     - 309.8 ns, 1.31 us
+     - -0.041 mV, -0.48 mV/ms
+     - 0 us
+
+The wake clock stayed inside 194 to 336 ns over the crossings, against the
+117.6 to 555.6 ns that the sequencer's step counts are sized for, and eleven
+time constants of the sample fitted in the six WCLK cycles of the sample step
+at every crossing. The 1 ms supply ramp (``startup_ramp``) gave 0 us at tt,
+slow and fast: the reference current is within 5 % of its final value by the
+end of the ramp.
+
+The first run of the crossings, on the drawn core with Cc/2 = 16 pF, missed
+``phase_margin`` at ss with res and cap low: 46.7 deg at 100 nF. That case is
+mended in the circuit (see Phase margin at ss with res and cap low, below) and
+its figure is held by the row ``phase_margin`` at that crossing in run X.
+
+Cost of the benches
+-------------------
+
+One ngspice run takes one thread. CPU time (user) of ``signoff sim
+signoff/tough_hold.toml BENCH --corner tt -j 1`` with the OTA extracted,
+2026-12-24, from ``/usr/bin/time``: ``loop`` 20.5 s for eight load points,
+``step`` 19.2 s for six load points, ``offset`` 12.3 s for 30 samples,
+``wake`` 48.8 s, ``pd`` 4.8 s, ``startup`` 5.4 s, ``seq`` 1.1 s (Icarus, RTL
+and gate netlist) and ``rewake`` 214.8 s. The ``rewake`` bench dominates,
+because it runs the sequencer as transistors with a 2 ns step limit. Run E
+took 338 s of wall time and 1087 s of CPU on 8 cores (294 s for the rows,
+43 s for the faults); run A took 14 s.
 
 Design failures and their fixes
 -------------------------------
@@ -102,10 +299,9 @@ Inner Miller loop oscillation at 4.7 nF
    operating point oscillated at 3.4 MHz with 6 mV on VREF. The oscillation
    is in the inner loop through Cc/2, the current buffers and stages 2 to 4,
    which the probe at INN does not break. RD2 sets the damping: the loop is
-   stable at 260 kohm and oscillates at 320 kohm. RD2 is now 200 kohm, and
-   every change of the compensation is checked with a 1 mV step at 4.7 nF at
-   slow and fast (``benches/blocks/ota_step.spice``, which prints the ripple
-   left after 15 us) as well as with the loop bench.
+   stable at 260 kohm and oscillates at 320 kohm. RD2 went to 200 kohm (and
+   later to 150 kohm, below). The ``step`` bench now holds this loop at every
+   corner and load, with rows on the late ripple and the overshoot.
 
 Slow settling after the output stage is enabled
    During the ota and sample steps the output stage is off and the input sees
@@ -198,10 +394,63 @@ d_cosim reset
 Planted start-up fault not caught
    The first planted fault moves the reference's start-up device onto the
    NMOS gate line, which holds the core at zero current. The start-up row's
-   definition then gives no figure, and signoff counts a run with no figure
-   as an error, not as a caught fault. That fault stays in the configuration
-   and in the open items. A second fault, RD1 drawn 7.54 um long instead of
-   754 um, is caught by the phase margin row (-87 deg at tt, 4.7 nF).
+   definition then gave no figure, and signoff counts a run with no figure
+   as an error, not as a caught fault. A reference that never enters its band
+   now gives the time simulated after the ramp (50 us) as a lower bound, and
+   the fault is caught by ``bias_startup``.
+
+Phase margin at ss with res and cap low
+   The first ``make crossings`` on the drawn core (Cc/2 = 16 pF, RD2 =
+   200 kohm) gave 46.7 deg at 100 nF at ss, 1.62 V, -40 C with res and cap
+   low: the bias resistor falls, gm1 rises, and the output pole at 100 nF
+   does not move. Each attempt below is a hand run of ``signoff sim`` on a
+   copy of the tree with the sizes changed, the layout rebuilt and the OTA
+   extracted (2026-12-24): the crossings' ``loop`` at that corner and the
+   ``step`` bench at fast.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cc/2, RD2
+        - PM and GM at 100 nF, ss with res and cap low
+        - Step at fast, 4.7 nF, 5 mohm: ripple, overshoot
+        - Result
+      * - 16 pF, 200 kohm
+        - 46.7 deg, 17.8 dB
+        - under 0.001 mV
+        - missed the phase margin
+      * - 18 pF, 200 kohm
+        - 54.3 deg, 18.5 dB
+        - 0.49 mV, 0.25 mV
+        - inner loop rings
+      * - 20 pF, 200 kohm
+        - not run
+        - 1.02 mV, 0.53 mV; also missed ``wake_settle`` (28.9 us),
+          ``refresh_step``, ``top_settle`` and ``rewake_settle`` at fast
+          in a whole ``signoff run``
+        - inner loop rings
+      * - 20 pF, 100 kohm
+        - 50.8 deg, 9.1 dB
+        - under 0.001 mV
+        - too little margin left
+      * - 20 pF, 150 kohm
+        - 57.5 deg, 15.0 dB
+        - under 0.001 mV
+        - taken
+
+   A larger Cc/2 lowers the loop's crossover against the output pole, but it
+   also raises the gain of the inner loop through the current buffers, and
+   on the extracted core that loop rang at fast and 4.7 nF, a case that the
+   loop gain at INN reads as 88 deg. A smaller RD2 damps it, at the price of
+   gain margin at 100 nF. The ``step`` rows caught the ringing; the loop rows
+   passed it.
+
+Cc/2 plate below the core
+   The first 20 pF plates were drawn square, 99.8 um a side. They then reached
+   below the top of the core, and the met3 bottom plate on OUT covered v2's
+   met3 tab: lvs of ``signoff/ota.toml`` showed v2 and OUT as one net. The
+   plates are now 111.6 by 89.3 um, no taller than the core, and the OUT strap
+   and v2's tab pass below them.
 
 Open risk
    One early wake run at tt (while the buffer still oscillated) ended with
@@ -253,10 +502,14 @@ Three attempts are recorded, each from the ``loop`` bench:
 1. RD1 = RD2 = 700 kohm, CD1 = CD2 = 2 pF, Cc = 32 pF, 10 uA tail: 42 to
    45 deg at 1 uF, but the inner loop oscillated at 4.7 nF (see above).
 2. 5 uA tail, RD2 = 200 kohm: 9.7 to 15.5 deg at 1 uF.
-3. The present network (RD1 = 700 kohm, CD1 = 1 pF, RD2 = 200 kohm,
-   CD2 = 2 pF, Cc = 32 pF, 5 uA tail): -4.5 to 0.2 deg.
+3. RD1 = 700 kohm, CD1 = 1 pF, RD2 = 200 kohm, CD2 = 2 pF, Cc = 32 pF,
+   5 uA tail, on the schematic: -4.5 to 0.2 deg.
 
-A larger RD moves the inner pole pair up and helps at 1 uF and 100 nF, but
-lowers the damping of the inner loop at 4.7 nF. Holding both ends needs more
+The extracted core of the present design (Cc/2 = 20 pF, RD2 = 150 kohm)
+gives -1.6 to 2.7 deg at 1 uF (run E). With RD2 at 700 kohm (the planted
+fault ``rd2_at_rd1_length``, a hand run of the loop bench on the extracted
+core) the 1 uF margin is 33.5 deg while the inner loop rings at 5.8 mV at
+4.7 nF. A larger RD moves the inner pole pair up and helps at 1 uF and
+100 nF, but lowers the damping of the inner loop at 4.7 nF. Holding both ends needs more
 damping from the current buffers than this bias gives, and the 4.7 to 100 nF
 rows have been kept first.

@@ -7,9 +7,11 @@
 ain [%vd(PD VSS) %vd(SCLK VSS) %vd(WCLK VSS)] [pd_d sclk_d wclk_d] seq_in
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
-* RTL image, built by make
+* RTL image, built by make. ngspice lowers the case of netlist lines, so a project path with
+* capitals would not be found from sim_args; the image is linked into the run's folder from a
+* .control line, which keeps its case, before any analysis starts the co-simulation.
 aseq [pd_d sclk_d wclk_d] [en_bias_d osc_en_d en_ota_d smp_d en_out_d] seq_rtl
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/wake_seq.vvp"] delay=100p
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["wake_seq.vvp"] delay=100p
 
 * outputs back to voltages, then through drive-2 kit buffers
 aout [en_bias_d osc_en_d en_ota_d smp_d en_out_d]
@@ -29,3 +31,7 @@ cw3 en_ota_a VSS 2f
 cw4 smp_a VSS 2f
 cw5 en_out_a VSS 2f
 .ends wake_seq_rtl
+
+.control
+shell ln -sf "$ROOT/build/wake_seq.vvp" wake_seq.vvp
+.endc

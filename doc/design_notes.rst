@@ -452,6 +452,16 @@ Cc/2 plate below the core
    plates are now 111.6 by 89.3 um, no taller than the core, and the OUT strap
    and v2's tab pass below them.
 
+Co-simulated sequencer in a folder with capitals
+   A clean clone in ``/tmp/ci.Tbd3`` failed ``make cosim-check``: the RTL
+   sequencer's outputs stayed low, because Icarus could not open
+   ``/tmp/ci.tbd3/.../wake_seq.vvp``. ngspice lowers the case of netlist lines,
+   quoted strings in ``sim_args`` included, while ``.control`` lines keep it.
+   The d_cosim model now names ``wake_seq.vvp`` in the run's folder, and a
+   ``.control`` line in ``benches/seq_cosim.spice`` links it there from the
+   project's ``build/`` before the analysis starts. ``make cosim-check`` and
+   the ``wake`` bench at tt then passed in that clone.
+
 Open risk
    One early wake run at tt (while the buffer still oscillated) ended with
    ngspice's error "time reversal in Icarus Shim VPI". It has not come back

@@ -290,6 +290,12 @@ because it runs the sequencer as transistors with a 2 ns step limit. Run E
 took 338 s of wall time and 1087 s of CPU on 8 cores (294 s for the rows,
 43 s for the faults); run A took 14 s.
 
+The whole of ``.ci/run`` on a fresh clone of commit bad4677 in a folder with
+capitals, with an empty HOME, took 485 s of wall time and 1307 s of CPU on
+8 cores on 2026-12-24. It ended in SIGNOFF PASS for ``signoff/ota.toml`` and
+SIGNOFF OPEN for ``signoff/tough_hold.toml``, with only the items of
+``signoff/pending`` open, and its rows gave the same figures as run E.
+
 Design failures and their fixes
 -------------------------------
 

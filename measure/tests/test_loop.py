@@ -1,15 +1,12 @@
 import math
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
 from measure.loop import figures
+from measure.tests.runner import run_measure
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 
 def three_pole(a0, poles):
@@ -109,8 +106,7 @@ def test_worst_gain_margin_in_either_order(depths):
 
 
 def run_main(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "measure.loop"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    return run_measure("loop", folder)
 
 
 def write(folder, frequency, gain):

@@ -1,13 +1,9 @@
-import os
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
 from measure.pd import COLUMNS, figures
+from measure.tests.runner import run_measure
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 VREF = 0.9
 
@@ -33,9 +29,7 @@ def write_record(folder, columns, header=COLUMNS):
 
 
 def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "measure.pd"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    return run_measure("pd", folder)
 
 
 @pytest.mark.parametrize("slope", [-1.5, 0.7])

@@ -1,14 +1,11 @@
 import math
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from measure.rewake import figures
+from measure.tests.runner import run_measure
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 VDD = 1.8
 
 
@@ -72,8 +69,7 @@ def test_short_power_down_fails():
 
 
 def run_main(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "measure.rewake"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    return run_measure("rewake", folder)
 
 
 def write(folder, columns):

@@ -1,14 +1,11 @@
 import math
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from measure.startup import DESIGN_IREF, LEAST_HOLD, startup_time
+from measure.tests.runner import run_measure
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 STEP = 10e-9
 VDD = 1.8
@@ -37,9 +34,7 @@ def bumps(first, second, final=DESIGN_IREF):
 
 
 def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "measure.startup"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    return run_measure("startup", folder)
 
 
 def write_record(folder, time, vdd, iref):

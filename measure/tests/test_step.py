@@ -1,14 +1,11 @@
 import math
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from measure.step import figures
+from measure.tests.runner import run_measure
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 STEP = 5e-9
 EDGE = 1e-6
@@ -151,9 +148,7 @@ def test_railed_buffer_fails(level):
 
 
 def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "measure.step"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    return run_measure("step", folder)
 
 
 def write_record(folder, time, vref, source):

@@ -1,14 +1,11 @@
 import math
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from measure.wake import COLUMNS, figures
+from measure.tests.runner import run_measure
 
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 VDD = 1.8
 EDGE = 2e-9
@@ -74,9 +71,7 @@ def write_record(folder, columns, header=COLUMNS):
 
 
 def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "measure.wake"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    return run_measure("wake", folder)
 
 
 def test_exponential_settle_crossing():

@@ -37,7 +37,7 @@ No figure comes from the model, which is not built yet. Each row gives the worst
 | Late ripple after a 1 mV step, 4.7 to 100 nF (own) | at most 0.05 mV | 0.00007 mV, slow, 100 nF | 0.00008 mV, slow, 100 nF | `step` |
 | Overshoot of a 1 mV step (own) | at most 0.18 mV | 0.00001 mV, slow, 100 nF | 0.00002 mV, slow, 100 nF | `step` |
 
-The drawn OTA core is 399.95 by 138.50 um (55 395 um2), `doc/plots/ota_layout.png`. Its own configuration, `signoff/ota.toml`, passed DRC (Magic and the kit's KLayout deck), LVS and capacitance extraction on 2026-12-24. `make crossings` ran the block benches at seven corner crossings with the extracted OTA and met every binding row; its table is in the design notes.
+The drawn OTA core is 399.95 by 138.50 um (55 395 um2), `doc/plots/ota_layout.png`. Its own configuration passed DRC (Magic and the kit's KLayout deck), LVS and capacitance extraction in the `signoff run signoff/ota.toml` of 2026-12-24 on commit 7cb05b8, which also met its phase margin row on the extracted core. The `make crossings` run of 2026-12-24 on the same design ran the block benches at seven corner crossings with the extracted OTA and met every binding row; its table is in the design notes.
 
 The model's agreement on wake-up settling and the sequencer's OpenROAD flow rows are not built yet. They stand in `signoff/pending`, with every other part still to come (the model, the flow, the datasheet, the logic fault and the model fault).
 

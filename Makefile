@@ -19,7 +19,7 @@ BUILD := build
 RTL := rtl/wake_seq.sv
 SEQ_BENCH := benches/seq/wake_seq_tb.sv
 
-.PHONY: all seq cosim-check test signoff check wake layout layout-plot crossings clean
+.PHONY: all seq flow cosim-check test signoff check wake layout layout-plot crossings clean
 
 all: $(BUILD)/wake_seq.v $(BUILD)/wake_seq.spice $(BUILD)/wake_seq.vvp $(BUILD)/seq/rtl.vvp $(BUILD)/seq/gate.vvp layout
 
@@ -93,6 +93,10 @@ seq: $(BUILD)/seq/rtl.vvp $(BUILD)/seq/gate.vvp
 	done; \
 	echo "failures = $$failures"; \
 	echo "unknown_outputs = $$unknown"
+
+# Sequencer through the stock OpenROAD flow
+flow:
+	@PYTHON=$(PYTHON) flow/run.sh
 
 # Short ngspice runs of the RTL behind d_cosim and of the gate netlist
 # Each run deck gets the kit's tt models and the project root for its includes.

@@ -5,8 +5,12 @@ set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
-: "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow}"
-: "${PDK_ROOT:?PDK_ROOT must name the kit}"
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+if [[ ! -f $FLOW_HOME/Makefile ]]; then
+  echo "flow: no OpenROAD flow at $FLOW_HOME" >&2
+  exit 1
+fi
 
 orfs() {
   make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" "$@"

@@ -4,7 +4,7 @@ Design notes
 These notes keep what the transistor-level design of tough-hold met on the
 way: each design failure with its cause and fix, the figure of every row from
 the schematic and from the extracted OTA, the drawn core, the corner
-crossings, and what each bench costs. No figure here comes from a model; the
+crossings, the sequencer's constraints, and what each bench costs. No figure here comes from a model; the
 real-number model is not built yet.
 
 The figures come from these runs, all of 2026-12-24 on the design of commit
@@ -131,10 +131,14 @@ res and cap high) and fast (ff, 1.98 V, 105 C, res and cap low).
      - at most 0.18 mV
      - 0.00001 mV, slow, 100 nF
      - 0.00002 mV, slow, 100 nF
-   * - ``model_wake`` and the five flow rows
+   * - ``model_wake``
      - 
      - not built, pending
      - not built, pending
+   * - ``flow_violations`` and the four slack rows
+     - 0, and at least 0 ns
+     - (routed sequencer, see Sequencer constraints)
+     - (routed sequencer, see Sequencer constraints)
 
 Against the design before the change of Cc/2 and RD2 (Cc/2 = 16 pF, RD2 =
 200 kohm), whose schematic with estimated wire loads gave 56.7 deg and
@@ -277,6 +281,137 @@ The first run of the crossings, on the drawn core with Cc/2 = 16 pF, missed
 mended in the circuit (see Phase margin at ss with res and cap low, below) and
 its figure is held by the row ``phase_margin`` at that crossing in run X.
 
+Sequencer constraints
+---------------------
+
+``make flow`` takes the sequencer through the kit's stock OpenROAD flow
+(``$FLOW_HOME``, platform sky130hd) with ``flow/run.sh``, into
+``build/flow/``. The flow synthesises ``rtl/wake_seq.sv`` with its own Yosys
+script, reading the RTL through slang. The arming latch is read as a black box
+and ``flow/latch.tcl`` retypes it as ``sky130_fd_sc_hd__dlrtn_1``, as the
+Makefile's synthesis does, because generic latch mapping folds the reset into
+the gate. The script stops if the final netlist has no dlrtn cell named
+``arming``. The flow repairs timing at both Liberty corners (``CORNERS = slow
+fast``) with a hold margin of 0.1 ns. The routed die is 41.25 by 41.25 um and
+holds 84 cells, not counting fill and taps, at 67 % utilisation.
+
+After routing, OpenSTA times the final netlist with the flow's extracted
+parasitics, loading one Liberty file at a time, with the clocks propagated.
+Each corner's report in ``build/flow/sta/`` begins with ``check_setup
+-verbose`` and then lists every endpoint with its slack (``report_checks
+-unconstrained -format end``). ``measure/flow.py`` reads these reports, the
+router's DRC report and its metrics. It fails without printing a figure on any
+finding of ``check_setup``, an unconstrained endpoint, a DRC count that the
+metrics do not confirm, or a line that it does not understand.
+
+The constraints are in ``flow/constraint.sdc``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+     - Reason
+   * - WCLK
+     - clock, 115 ns period
+     - The wake clock reaches 8.5 MHz (117.6 ns) at its fastest corner.
+   * - SCLK
+     - clock, 100 us period, high from 0 to 2 us
+     - The sample clock is the active-low gate of the arming latch and is
+       also gated into SMP.
+   * - Clock latency
+     - propagated after the clock tree, no source latency
+     - Both clocks enter at the sequencer's own pins, and the port delays
+       count from those pins.
+   * - Clock uncertainty
+     - WCLK 2.0 ns setup, 0.1 ns hold, none on SCLK
+     - The setup figure covers the cycle jitter of the relaxation oscillator.
+       SCLK appears only in the crossings, which are bounded by delays.
+   * - Derate
+     - 0.95 early, 1.05 late, on cells and nets
+     - The specification times the flow with a 5 % derate.
+   * - Input drive
+     - ``inv_1`` on WCLK, ``buf_2`` on PD and SCLK
+     - WCLK comes from the oscillator's output inverter, PD and SCLK from the
+       integrator's logic.
+   * - Output load
+     - 0.25 pF on EN_BIAS, 0.05 pF on the other outputs
+     - EN_BIAS also drives the start-up capacitor of ``beta_ref`` (about
+       0.2 pF). The other enables drive a few gates and about 20 fF of wire.
+   * - PD
+     - input delay of 23 ns (max) and 0 (min) on WCLK
+     - PD is the asynchronous reset of the synchroniser, so recovery and
+       removal are timed from it. A fifth of the period is left for its path
+       outside the sequencer.
+   * - Outputs
+     - output delay of 23 ns (max) and 0 (min) on WCLK, on every output
+     - The enables go to analog blocks with no clock, and a fifth of the
+       period is left for their wiring.
+   * - Internal reset
+     - recovery and removal on WCLK
+     - ``released`` clears the step and count flops and is timed like any
+       other WCLK path.
+   * - Crossings between WCLK and SCLK
+     - ``set_max_delay 50`` and ``set_min_delay 0`` with
+       ``-ignore_clock_latency``, both ways
+     - The clocks are unrelated. The run decode must reach the latch reset,
+       and SCLK and the latch must reach SMP, within 50 ns. After the output
+       delay SMP follows each SCLK edge within 27 ns, far inside the 100 ns
+       that ``refresh_follow`` lets the 2 us pulse lose. The zero minimum
+       keeps the hold side constrained rather than cut.
+   * - False paths
+     - none
+     -
+
+The figures below come from ``signoff sim signoff/tough_hold.toml flow`` of
+2026-12-24 on commit a0c1d7e. They are from the routed layout, with the
+parasitics that OpenROAD extracted and the cells' Liberty timing; no
+transistor-level simulation is involved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+     - Worst endpoint
+   * - ``violations``
+     - at most 0
+     - 0
+     - router DRC and antenna nets
+   * - ``setup_slack_slow_ns`` (``ss_n40C_1v60``)
+     - at least 0 ns
+     - 24.649 ns
+     - SMP from SCLK, the crossing bound
+   * - ``hold_slack_slow_ns``
+     - at least 0 ns
+     - 0.900 ns
+     - removal at the step flops
+   * - ``setup_slack_fast_ns`` (``ff_n40C_1v95``)
+     - at least 0 ns
+     - 26.277 ns
+     - SMP from SCLK, the crossing bound
+   * - ``hold_slack_fast_ns``
+     - at least 0 ns
+     - 0.228 ns
+     - ``count[2]`` D input
+
+The worst setup figure is the SCLK crossing into SMP. Paths timed on WCLK
+alone have more than 63 ns of slack. Both corners are at -40 C, because these
+cells are slowest cold at 1.60 V and fastest cold at 1.95 V. A hand run of
+``flow/corner_sta.tcl`` on the same layout at 100 C gave 24.959 ns of setup
+slack with ``ss_100C_1v60`` and 0.247 ns of hold slack with ``ff_100C_1v95``.
+The kit has no Liberty at the macro's own supply ends, so the slow corner is
+20 mV below 1.62 V and the fast corner is 30 mV below 1.98 V. The flow's final
+report shows no slew, capacitance or fanout violation.
+
+Note that the flow's netlist comes from its own synthesis of the RTL, and not
+from ``build/wake_seq.v``, the gate netlist that the ``seq``, ``pd`` and
+``rewake`` benches simulate. Both carry the same dlrtn latch. The hold repair
+put delay cells on PD, on ``released`` and between the two synchroniser
+stages. The one between the stages takes about 1 ns from the 115 ns that the
+second stage has to resolve.
+
 Cost of the benches
 -------------------
 
@@ -289,6 +424,10 @@ and gate netlist) and ``rewake`` 214.8 s. The ``rewake`` bench dominates,
 because it runs the sequencer as transistors with a 2 ns step limit. Run E
 took 338 s of wall time and 1087 s of CPU on 8 cores (294 s for the rows,
 43 s for the faults); run A took 14 s.
+
+``make -s flow`` from an empty ``build/`` took 58.8 s of wall time and 71.7 s
+of CPU (62.5 s user, 9.2 s system) on 2026-12-24, with the flow on two
+threads. The ``flow`` bench in ``signoff sim`` took 62.8 s of wall time.
 
 The whole of ``.ci/run`` on a fresh clone of commit bad4677 in a folder with
 capitals, with an empty HOME, took 485 s of wall time and 1307 s of CPU on

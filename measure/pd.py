@@ -41,15 +41,19 @@ def figures(time, vref, idd, start=START, stop=STOP):
     t, i = clip(time, idd, start, stop)
     current = float(np.trapezoid(i, t) / (stop - start))
 
-    # time-weighted least-squares slope
-    # Weighting each sample by its share of the window keeps dense steps at an edge from steering the fit.
-    t, v = clip(time, vref, start, stop)
+    return {"idd_ua": -current * 1e6, "droop_mv_per_ms": abs(slope(time, vref, start, stop))}
+
+
+def slope(time, values, start, stop):
+    """Signed, time-weighted least-squares slope of values over start to stop, per second.
+
+    Weighting each sample by its share of the window keeps dense steps at an edge from steering the fit.
+    """
+    t, v = clip(time, values, start, stop)
     weights = trapezoid_weights(t)
     centre = np.sum(weights * t) / np.sum(weights)
     level = np.sum(weights * v) / np.sum(weights)
-    slope = np.sum(weights * (t - centre) * (v - level)) / np.sum(weights * (t - centre) ** 2)
-
-    return {"idd_ua": -current * 1e6, "droop_mv_per_ms": abs(float(slope))}
+    return float(np.sum(weights * (t - centre) * (v - level)) / np.sum(weights * (t - centre) ** 2))
 
 
 def main():

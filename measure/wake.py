@@ -74,12 +74,9 @@ def settle_time(time, vref, release, refresh, final):
     return float(t[last] + share * (t[last + 1] - t[last]) - release)
 
 
-def figures(time, pd, sclk, smp, vref, refsrc, idd):
-    """Wake figures in the printed units; raises ValueError when an event is missing."""
-    time = np.asarray(time, dtype=float)
-    pd, sclk, smp = (np.asarray(x, dtype=float) for x in (pd, sclk, smp))
-    vref, refsrc, idd = (np.asarray(x, dtype=float) for x in (vref, refsrc, idd))
-
+def timing(time, pd, sclk, smp):
+    """Release, first refresh, end of the settled period, end of the first refresh pulse and the SMP
+    threshold, in seconds and volts; raises ValueError when an event is missing."""
     # thresholds of the digital columns
     supply = max(float(np.max(x)) for x in (pd, sclk, smp))
     if supply <= 0:
@@ -110,16 +107,30 @@ def figures(time, pd, sclk, smp, vref, refsrc, idd):
     sclk_falls = sclk_falls[sclk_falls > refresh]
     if sclk_falls.size == 0:
         raise ValueError("SCLK never falls after the first refresh edge")
-    pulse_end = float(sclk_falls[0])
+    return release, refresh, stop, float(sclk_falls[0]), smp_level
 
-    # figures over the settled period
+
+def settled(time, vref, refsrc, release, refresh, stop):
+    """Settle time (s), signed VREF error (V) and refresh step (V) of one wake-up and its settled period."""
     final = window_mean(time, vref, refresh, stop)
     source = window_mean(time, refsrc, refresh, stop)
     t, v = clip(time, vref, refresh, stop)
+    return (settle_time(time, vref, release, refresh, final), final - source,
+            float(np.max(np.abs(v - final))))
+
+
+def figures(time, pd, sclk, smp, vref, refsrc, idd):
+    """Wake figures in the printed units; raises ValueError when an event is missing."""
+    time = np.asarray(time, dtype=float)
+    pd, sclk, smp = (np.asarray(x, dtype=float) for x in (pd, sclk, smp))
+    vref, refsrc, idd = (np.asarray(x, dtype=float) for x in (vref, refsrc, idd))
+
+    release, refresh, stop, pulse_end, smp_level = timing(time, pd, sclk, smp)
+    settle, error, step = settled(time, vref, refsrc, release, refresh, stop)
     return {
-        "settle_us": settle_time(time, vref, release, refresh, final) * 1e6,
-        "vref_error_mv": abs(final - source) * 1e3,
-        "refresh_step_mv": float(np.max(np.abs(v - final))) * 1e3,
+        "settle_us": settle * 1e6,
+        "vref_error_mv": abs(error) * 1e3,
+        "refresh_step_mv": step * 1e3,
         "refresh_pulse_us": high_time(time, smp, smp_level, refresh, pulse_end) * 1e6,
         "idd_active_ua": -window_mean(time, idd, refresh, stop) * 1e6,
     }

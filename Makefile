@@ -21,7 +21,8 @@ SEQ_BENCH := benches/seq/wake_seq_tb.sv
 
 .PHONY: all seq flow cosim-check test signoff check wake layout layout-plot crossings clean
 
-all: $(BUILD)/wake_seq.v $(BUILD)/wake_seq.spice $(BUILD)/wake_seq.vvp $(BUILD)/seq/rtl.vvp $(BUILD)/seq/gate.vvp layout
+all: $(BUILD)/wake_seq.v $(BUILD)/wake_seq.spice $(BUILD)/wake_seq.vvp $(BUILD)/seq/rtl.vvp $(BUILD)/seq/gate.vvp \
+  $(BUILD)/model/th_model.vvp layout
 
 # Synthesis onto sky130_fd_sc_hd
 # The arming latch is kept as a black box and typed as the kit's dlrtn cell,
@@ -58,6 +59,14 @@ $(BUILD)/wake_seq.vvp: benches/seq/wake_seq_cosim.sv $(RTL)
 	@mkdir -p $(BUILD)
 	@echo "iverilog: compiling $(RTL) for d_cosim"
 	@$(IVERILOG) -s wake_seq_cosim -o $@ benches/seq/wake_seq_cosim.sv $(RTL)
+
+# Real-number model with the sequencer RTL
+MODEL := model/plusargs.sv model/th_model.sv model/th_model_tb.sv
+
+$(BUILD)/model/th_model.vvp: $(MODEL) $(RTL)
+	@mkdir -p $(BUILD)/model
+	@echo "iverilog: compiling the real-number model"
+	@$(IVERILOG) -s th_model_tb -o $@ $(MODEL) $(RTL)
 
 # Sequencer testbench on the RTL and on the gate netlist
 $(BUILD)/seq/rtl.vvp: $(SEQ_BENCH) $(RTL)

@@ -19,7 +19,7 @@ BUILD := build
 RTL := rtl/wake_seq.sv
 SEQ_BENCH := benches/seq/wake_seq_tb.sv
 
-.PHONY: all seq flow cosim-check test signoff check wake layout layout-plot crossings clean
+.PHONY: all seq flow cosim-check test signoff check wake layout layout-plot crossings records clean
 
 all: $(BUILD)/wake_seq.v $(BUILD)/wake_seq.spice $(BUILD)/wake_seq.vvp $(BUILD)/seq/rtl.vvp $(BUILD)/seq/gate.vvp \
   $(BUILD)/model/th_model.vvp layout
@@ -164,6 +164,12 @@ layout-plot: layout
 crossings: all
 	@mkdir -p $(BUILD)
 	@$(PYTHON) crossings/crossings.py crossings/tough_hold_crossings.toml | tee $(BUILD)/crossings.log
+
+# Ten-millisecond model records outside CI
+# The model is fitted at each corner by the model bench, then run for 10 ms in power-down and for
+# a wake-up and 100 refresh periods. doc/plots/pd_record.png is a copy of build/records/pd_record.png.
+records: all
+	@$(PYTHON) -m model.records | tee $(BUILD)/records.log
 
 clean:
 	rm -rf $(BUILD)

@@ -412,6 +412,221 @@ put delay cells on PD, on ``released`` and between the two synchroniser
 stages. The one between the stages takes about 1 ns from the 115 ns that the
 second stage has to resolve.
 
+Real-number model
+-----------------
+
+``model/th_model.sv`` is the macro as real-number SystemVerilog around the
+sequencer RTL (``rtl/wake_seq.sv``), simulated in Icarus with a 1 ns step.
+``model/th_model_tb.sv`` drives PD and SCLK as the wake deck does and writes a
+record in the wake deck's columns, so ``measure/wake.py`` reads the model and
+the transistors alike. Each part of the model is one equation:
+
+* Wake clock: the first WCLK edge comes ``first_edge_us`` after OSC_EN rises,
+  then edges follow every ``wclk_period_ns``. The period that begins on the
+  edge raising EN_OTA is longer by ``stall_ns``, because the buffer's stages
+  draw on VB1 and VB2 as they start.
+* Sampler: VHOLD steps by ``kick_mv`` as SMP closes, tracks REFIN as
+  dV/dt = (REFIN - VHOLD) / ``track_tau_ns`` while SMP is high, steps by
+  ``inject_mv`` as SMP opens, and moves at ``hold_droop_mv_per_ms`` in hold
+  (``pd_vhold_mv_per_ms`` with the bias off).
+* Buffer: with the output stage on, and after ``output_delay_ns``, VREF
+  follows VHOLD + ``offset_mv`` through a loop gain wu / s / (1 + s / p2) in
+  unity gain, wu = 2 pi ``settle_khz``, p2 = wu / tan(90 deg - ``pm_deg``),
+  with its slope limited to ``slew_v_per_us``. The internal node is clamped
+  within one slew step of VREF, so a slewing buffer does not wind up. With the
+  output stage off VREF moves at ``pd_vref_mv_per_ms``.
+
+The ``model`` bench (``python3 -m model.bench``) runs seven decks at its
+corner through signoff's header and netlist, three at a time, each ngspice
+run on one thread: the wake deck (transistors), ``sampler_step``,
+``wake_osc_clock``, ``ota_slew``, ``loop`` (4.7 nF, 5 mohm), ``offset`` (no
+mismatch) and ``pd_droop``. ``measure/model.py`` fits the parameters, the
+model runs the wake-up, and both records are read by the same code.
+
+.. list-table:: Model parameters and the decks that give them
+   :header-rows: 1
+
+   * - Parameter
+     - Deck and figure
+     - tt
+     - slow
+     - fast
+   * - ``first_edge_us``
+     - ``wake_osc_clock``, EN_BIAS to first WCLK rise
+     - 1.431
+     - 2.346
+     - 0.914
+   * - ``wclk_period_ns``
+     - ``wake_osc_clock``, mean of eight periods
+     - 248.9
+     - 308.7
+     - 198.0
+   * - ``stall_ns``
+     - ``wake_osc_clock``, period stretch at the buffer's enable
+     - 441.6
+     - 548.0
+     - 328.9
+   * - ``track_tau_ns``
+     - ``sampler_step``, 3 to 7 time constants of the wake sample
+     - 58.4
+     - 66.3
+     - 54.6
+   * - ``kick_mv``
+     - ``sampler_step``, peak of VHOLD as SMP closes
+     - -1.850
+     - -1.215
+     - -2.237
+   * - ``inject_mv``
+     - ``sampler_step``, VHOLD step as SMP opens
+     - -0.021
+     - -0.029
+     - +0.047
+   * - ``hold_droop_mv_per_ms``
+     - ``sampler_step``, 3.6 to 93.6 us
+     - -0.529
+     - -0.475
+     - -1.817
+   * - ``offset_mv``
+     - ``offset``, no mismatch
+     - -0.0013
+     - -0.0015
+     - -0.0015
+   * - ``output_delay_ns``
+     - ``ota_slew``, EN_OUT to 2% of the step
+     - 43.9
+     - 11.1
+     - 3.8
+   * - ``slew_v_per_us``
+     - ``ota_slew``, fitted
+     - 0.084
+     - 0.072
+     - 0.242
+   * - ``settle_khz``
+     - ``ota_slew``, fitted
+     - 238.5
+     - 267.8
+     - 332.9
+   * - ``pm_deg``
+     - ``loop``, 4.7 nF and 5 mohm
+     - 88.4
+     - 88.6
+     - 88.0
+   * - ``pd_vref_mv_per_ms``
+     - ``pd_droop``, 10 to 50 us
+     - +0.0002
+     - -0.000002
+     - -0.0288
+   * - ``pd_vhold_mv_per_ms``
+     - ``pd_droop``, 10 to 50 us
+     - -0.525
+     - -0.470
+     - -1.672
+
+The slew rate and ``settle_khz`` are fitted together, by least squares, so
+that a slew-limited first-order loop crosses 50% down to 0.5% of the large
+step at the times that ``ota_slew`` shows. The loop's small-signal crossover
+is not used for wu: at slow it is 165.6 kHz, but the large step settles as if
+it were 268 kHz, because the class-AB output stage gains current with the
+signal. ``pd_droop`` holds VREF with the output stage off, and its
+-0.0288 mV/ms at fast agrees with the ``pd`` bench's 0.029 mV/ms, while the
+sampler's hold droop (-1.8 mV/ms) would have been 60 times off.
+
+.. list-table:: Model against transistors, CL 4.7 nF, ESR 5 mohm (model bench, extracted OTA)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Settle time, model / transistors (us)
+     - 8.217 / 8.100
+     - 9.661 / 10.235
+     - 5.848 / 6.114
+   * - ``wake_error_pct`` (row 15 %)
+     - 1.45
+     - 5.61
+     - 4.36
+   * - Refresh step, model / transistors (mV)
+     - 0.110 / 0.126
+     - 0.084 / 0.076
+     - 0.149 / 0.153
+   * - ``refresh_step_difference_mv`` (own row 0.1 mV)
+     - 0.016
+     - 0.008
+     - 0.003
+   * - VREF error, model / transistors (mV)
+     - -0.0478 / -0.0474
+     - -0.0531 / -0.0526
+     - -0.0430 / -0.0446
+   * - ``vref_error_difference_mv`` (own row 0.1 mV)
+     - 0.0004
+     - 0.0005
+     - 0.0015
+
+The run is ``signoff sim signoff/tough_hold.toml model --corner C`` for each
+corner, 2026-12-24, on the design of commit 56bbfaa. At slow the model settles 0.57 us
+early. There the transistors' VREF approaches its band in bursts (see Steps
+on VREF during the output step), which a single closed-loop rate does not
+follow.
+
+A charge injection 20 times too large would move the VREF error by about
+0.4 mV and the refresh step by more, so the two rows of the project's own on
+the differences catch what the 15 % row cannot. The planted fault
+``sampler_switch_width`` draws the sampling switch at W = 8.4 um instead of
+0.84 um. It is caught by the row ``model_refresh_band`` on the refresh step
+that the model predicts: a hand run of the model bench at tt on a patched
+copy gave 1.92 mV against 0.5 mV (kick +2.08 mV, injection -2.03 mV). The
+model followed the fault, with differences of 0.044 mV on the refresh step
+and 0.012 mV on the error.
+
+Ten-millisecond records
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make records`` fits the model at each corner through the ``model`` bench,
+then runs 10 ms in power-down from VREF = VHOLD = 0.9 V and a wake-up followed
+by 100 refresh periods. The run of 2026-12-24 on commit a7fdb45 took 4 min
+55 s of wall time and 6 min 28 s of CPU, and no corner failed. Every figure
+is from the model.
+
+.. list-table:: Model records, CL 4.7 nF
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - VREF droop in power-down, 0.1 to 10 ms (mV/ms)
+     - +0.0002
+     - -0.000002
+     - -0.0288
+   * - VREF change over 10 ms of power-down (mV)
+     - +0.002
+     - -0.00002
+     - -0.288
+   * - VHOLD droop in power-down (mV/ms)
+     - -0.525
+     - -0.470
+     - -1.672
+   * - VREF error over 100 refresh periods (mV)
+     - -0.048
+     - -0.053
+     - -0.044
+   * - Drift of the period mean, first to last period (mV)
+     - -0.0003
+     - -0.0003
+     - -0.0007
+   * - Largest refresh step in 100 periods (mV)
+     - 0.145
+     - 0.116
+     - 0.264
+
+The largest refresh step of the record is larger than the wake bench's, 0.264
+against 0.153 mV at fast. The wake bench's settled period follows a hold of
+only 23 us after the wake sample, while every later refresh follows 98 us of
+hold droop, which at fast is 0.18 mV. The steady-state step still lies inside
+the 0.35 mV budget and the 0.5 mV settling band. ``doc/plots/pd_record.png`` is
+a copy of the power-down plot that ``make records`` writes.
+
 Cost of the benches
 -------------------
 
@@ -425,6 +640,11 @@ because it runs the sequencer as transistors with a 2 ns step limit. Run E
 took 338 s of wall time and 1087 s of CPU on 8 cores (294 s for the rows,
 43 s for the faults); run A took 14 s.
 
+The ``model`` bench took 79.2 s of CPU at tt, 72.4 s at slow and 79.8 s at
+fast (``/usr/bin/time`` on ``signoff sim ... model --corner C``, 2026-12-24),
+and about 50 s of wall time each, with three ngspice runs at a time. The
+transistors' wake deck is most of it.
+
 ``make -s flow`` from an empty ``build/`` took 58.8 s of wall time and 71.7 s
 of CPU (62.5 s user, 9.2 s system) on 2026-12-24, with the flow on two
 threads. The ``flow`` bench in ``signoff sim`` took 62.8 s of wall time.
@@ -437,6 +657,22 @@ SIGNOFF OPEN for ``signoff/tough_hold.toml``, with only the items of
 
 Design failures and their fixes
 -------------------------------
+
+Model wake-up 0.5 us early at tt and fast
+   The first model took the wake clock's period from a deck whose bias lines
+   were loaded by four 3 pF capacitors, and its buffer from the loop's
+   small-signal crossover and a 20 to 80 % slope. It settled within 5.4 %,
+   0.9 % and 7.9 % of the transistors at tt, slow and fast, but for the wrong
+   reasons. The transistors' period that begins on the edge raising EN_OTA is
+   0.44 us longer at tt, because the buffer's stages draw on VB1 and VB2 as
+   they start, and the 20 to 80 % slope mixes slewing with linear settling.
+   The clock deck now carries the real buffer on its bias lines, enabled from a
+   flip-flop on WCLK, and prints the stretch. An enable raised at a fixed time
+   had hit a clock edge at fast and shown no stretch, so the stretch is taken
+   over three periods from the last edge before the release. The buffer's
+   slew and closed-loop rate are fitted to the whole large step. The errors
+   are now 1.5 %, 5.6 % and 4.4 %.
+
 
 Inner Miller loop oscillation at 4.7 nF
    With RD1 = RD2 = 700 kohm and Cc = 32 pF, the loop gain at the feedback

@@ -270,15 +270,18 @@ Findings of the review of the drawn core's plan
        aimed at a row of the project's own names that row.
      - ``rd1_short`` caught by ``phase_margin`` (40.9 deg at fast, 100 nF) and
        ``rd2_at_rd1_length`` caught by ``step_ripple``, both on the extracted
-       core; the model-moving fault in a block that stays a schematic waits
-       for the model
+       core; the model-moving fault ``sampler_switch_width`` patches the
+       sampler, which stays a schematic, and is caught by the row
+       ``model_refresh_band`` on the model's predicted refresh step
    * - D3
      - No block deck holds VREF with the OTA off, so the model's power-down
        droop would come from the sampler's hold droop and could be 50 times
        off the ``pd`` bench's figure.
      - medium
      - A power-down block deck in the model command.
-     - waits for the model
+     - ``model`` bench with ``benches/blocks/pd_droop.spice``: the model's
+       VREF droop at fast is -0.0288 mV/ms against the ``pd`` bench's
+       0.029 mV/ms; the 10 ms power-down record of ``make records``
    * - D4
      - The wake-up time is mostly the sequence that the model shares with the
        transistors, so a charge injection 20 times wrong or a missing slew
@@ -287,4 +290,6 @@ Findings of the review of the drawn core's plan
      - The model command prints the refresh step and the VREF error over the
        settled period from the model and from the transistors, held to rows
        of the project's own on their difference.
-     - waits for the model
+     - ``model`` bench, rows ``model_refresh_step`` and ``model_vref_error``
+       (at most 0.1 mV each; 0.016 mV and 0.0015 mV at worst); the buffer's
+       slew is fitted from ``benches/blocks/ota_slew.spice``

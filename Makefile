@@ -19,7 +19,7 @@ BUILD := build
 RTL := rtl/wake_seq.sv
 SEQ_BENCH := benches/seq/wake_seq_tb.sv
 
-.PHONY: all seq flow cosim-check test signoff check wake layout layout-plot crossings records clean
+.PHONY: all seq flow cosim-check test signoff check wake layout layout-plot crossings records datasheet-curves clean
 
 all: $(BUILD)/wake_seq.v $(BUILD)/wake_seq.spice $(BUILD)/wake_seq.vvp $(BUILD)/seq/rtl.vvp $(BUILD)/seq/gate.vvp \
   $(BUILD)/model/th_model.vvp layout
@@ -170,6 +170,11 @@ crossings: all
 # a wake-up and 100 refresh periods. doc/plots/pd_record.png is a copy of build/records/pd_record.png.
 records: all
 	@$(PYTHON) -m model.records | tee $(BUILD)/records.log
+
+# Curves of the datasheet outside CI
+# Each bench runs through signoff sim, three simulations at a time, and the plots are written to doc/plots/.
+datasheet-curves: all
+	@PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/datasheet_curves.py
 
 clean:
 	rm -rf $(BUILD)

@@ -47,18 +47,18 @@ if abs(v(vref) - v(refsrc)) gt 0.02 or v(xdut.xota.v2) lt 0.25 or v(xdut.xota.v2
 end
 
 * gain from the ripple source to VREF and to the hold node, holding
-ac dec 20 1 10meg
+ac dec 20 1 100meg
 let hold_db = vdb(vref)
 let vhold_db = vdb(xdut.vhold)
 meas ac gain_1k find vdb(vref) at=1k
 meas ac gain_100k find vdb(vref) at=100k
 meas ac gain_1m find vdb(vref) at=1meg
-meas ac gain_peak max vdb(vref) from=1k to=10meg
+meas ac gain_peak max vdb(vref) from=1k to=100meg
 set holding = $curplot
 
 * the same with VHOLD refreshed, for the figure at 1 Hz
 alter rrefresh = 1k
-ac dec 20 1 10meg
+ac dec 20 1 100meg
 let refreshed_db = vdb(vref)
 meas ac gain_low find vdb(vref) at=1
 let hold_db = {$holding}.hold_db

@@ -19,7 +19,7 @@ def main(spec, target):
         axis.semilogx(data["frequency"], -data["refreshed_db"], "--", color=colour, label=f"{load * 1e9:g} nF, VHOLD refreshed")
 
     axis.axhline(0, color="grey", linewidth=0.8)
-    axis.set_xlim(1, 1e7)
+    axis.set_xlim(1, 1e8)
     dress(axis, "frequency (Hz)", "supply rejection (dB)", "upper right", (-10, 130), "Supply rejection, VDD to VREF, tt, extracted OTA")
     save(plot, target, "psrr_plot")
 

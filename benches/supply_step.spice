@@ -52,6 +52,13 @@ let hold_step_mv = 1e3*(hold_during - hold_before - droop*20u)
 let hold_shift_mv = 1e3*(hold_after - hold_before - droop*57.5u)
 let peak_mv = 1e3*max(vref_high - vref_before, vref_before - vref_low)
 let droop_mv_per_ms = droop
-print peak_mv hold_step_mv hold_shift_mv droop_mv_per_ms
+
+* time from each edge to the last exit of VREF from 0.5 mV about its level before the step
+let deviation = abs(v(vref) - vref_before)
+meas tran first_last when deviation=0.5m cross=last from=30u to=50u
+meas tran second_last when deviation=0.5m cross=last from=50u to=90u
+let recover_first_us = 1e6*(first_last - 30u)
+let recover_second_us = 1e6*(second_last - 50u)
+print peak_mv recover_first_us recover_second_us hold_step_mv hold_shift_mv droop_mv_per_ms
 .endc
 .end

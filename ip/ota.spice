@@ -50,7 +50,7 @@ xm11 v2 v1 s11 VSS sky130_fd_pr__nfet_01v8 w=24 l=6 ad=6.96 as=6.96 pd=48.6 ps=4
 xs11 s11 EN_OTA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm12 v2 VB1 s12 VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
 xs12 s12 en_otab VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* RD1-CD1 around stage 2, 700 kohm and 1 pF, bottom plate on the stage output. The 0.7 us
+* RD1-CD1 around stage 2, 750 kohm and 1 pF, bottom plate on the stage output. The 0.75 us
 * of RD1 CD1 is a doublet below the loop's unity gain, so it sets the tail of a large step.
 xrd1 v1 x1 VSS sky130_fd_pr__res_high_po w=0.35 l=754
 xcd1 x1 v2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

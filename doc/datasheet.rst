@@ -99,8 +99,9 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below comes from transistor-level simulation in ngspice, and
-none from the model. Every figure is marked "extracted": the OTA is simulated
+Every figure in the table below comes from transistor-level simulation in
+ngspice, and none from the model, whose figures are in the section Model.
+Every figure is marked "extracted": the OTA is simulated
 from the capacitance extraction of its drawn layout, and the other blocks
 (``beta_ref``, ``bias_gen``, ``sampler``, ``wake_osc`` and the kit's buffer
 cells) from their schematics with estimated wire loads. The corners are
@@ -600,7 +601,115 @@ Noise, supply rejection and the supply step were run at 4.7 and 100 nF with
 5 mohm of ESR at tt, slow and fast. They were not run at 10 nF, at 50 mohm,
 or at the corner crossings.
 
+Layout
+------
+
+The OTA core, with its compensation network, is drawn in a common-centroid
+layout of 399.95 by 138.50 um (55 395 um2). It is clean in Magic's DRC and the
+kit's KLayout deck and matches its schematic in netgen's LVS
+(``signoff run signoff/ota.toml``, run C). The other blocks are schematics.
+
+.. figure:: plots/ota_layout.png
+
+   The drawn OTA core, from ``make layout-plot`` (``doc/plots/layout_plot.py``).
+
+Wake-up sequencer
+-----------------
+
+The sequencer is synthesised onto ``sky130_fd_sc_hd``. Its wake clock WCLK
+runs from the bias current at 1.8 to 8.5 MHz over the corners and stops once
+the wake-up has ended. ``make flow`` takes it through the kit's stock OpenROAD
+flow with WCLK constrained at 115 ns and a 5 % derate. The routed block has no
+DRC or antenna violation, and its worst slacks are 24.649 ns (setup) and
+0.900 ns (hold) at the slow Liberty corner, and 26.277 ns and 0.228 ns at the
+fast one (``signoff sim signoff/tough_hold.toml flow``, 2026-12-24, commit
+a0c1d7e, routed layout with its extracted parasitics). The design notes give
+each constraint with its reason.
+
 Model
 -----
 
-The real-number model's figures are added with the model.
+``model/th_model.sv`` is a real-number SystemVerilog model of the macro,
+simulated in Icarus, around the sequencer's own RTL. It takes each of its
+parameters (wake clock, sampler track, kick, injection and droop, the buffer's
+offset, slew and settling, and the droop of VREF in power-down) from a block
+deck that the ``model`` bench runs at the same corner, with the OTA
+extracted. The design notes list the equations and the parameters.
+
+.. list-table:: Model against transistors, CL 4.7 nF, ESR 5 mohm
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - Wake-up settling, model
+     - 8.22 us
+     - 9.66 us
+     - 5.85 us
+     -
+   * - Wake-up settling, transistors
+     - 8.10 us
+     - 10.24 us
+     - 6.11 us
+     - at most 20 us
+   * - Model error on the wake-up settling
+     - 1.45 %
+     - 5.61 %
+     - 4.36 %
+     - at most 15 %
+   * - Refresh step, model less transistors
+     - 0.016 mV
+     - 0.008 mV
+     - 0.003 mV
+     - at most 0.1 mV, own
+   * - VREF error, model less transistors
+     - 0.0004 mV
+     - 0.0005 mV
+     - 0.0015 mV
+     - at most 0.1 mV, own
+
+These figures come from ``signoff sim signoff/tough_hold.toml model --corner
+C`` at each corner, 2026-12-24, on the design of commit 56bbfaa. The
+differences are magnitudes.
+
+The model runs records that are too long for the transistors. ``make
+records`` fits it at each corner and runs 10 ms in power-down from VREF =
+VHOLD = 0.9 V, and a wake-up followed by 100 refresh periods (run of
+2026-12-24 on commit a7fdb45). Every figure in this table is from the model.
+
+.. list-table:: Ten-millisecond records, model, CL 4.7 nF
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - VREF droop in power-down
+     - +0.0002 mV/ms
+     - -0.000002 mV/ms
+     - -0.0288 mV/ms
+   * - VREF change over 10 ms of power-down
+     - +0.002 mV
+     - -0.00002 mV
+     - -0.288 mV
+   * - VREF error over 100 refresh periods
+     - -0.048 mV
+     - -0.053 mV
+     - -0.044 mV
+   * - Largest refresh step in 100 periods
+     - 0.145 mV
+     - 0.116 mV
+     - 0.264 mV
+
+Note that the refresh step in steady refresh is larger than the first
+refresh after a wake-up (0.264 against 0.153 mV at fast), because each later
+refresh follows 98 us of hold droop instead of 23 us. It stays inside the
+0.5 mV settling band.
+
+.. figure:: plots/pd_record.png
+
+   VREF over 10 ms of power-down at tt, slow and fast, 4.7 nF, from the
+   model. ``make records`` (``model/records.py``), 2026-12-24, commit
+   a7fdb45.

@@ -132,9 +132,17 @@ res and cap high) and fast (ff, 1.98 V, 105 C, res and cap low).
      - 0.00001 mV, slow, 100 nF
      - 0.00002 mV, slow, 100 nF
    * - ``model_wake``
-     - 
-     - not built, pending
-     - not built, pending
+     - at most 15 %
+     - (the model bench runs the extracted OTA)
+     - 5.61 %, slow (see Real-number model)
+   * - ``model_refresh_step`` and ``model_vref_error`` (own rows)
+     - at most 0.1 mV
+     -
+     - 0.016 mV, tt, and 0.0015 mV, fast
+   * - ``model_refresh_band`` (own row)
+     - at most 0.5 mV
+     -
+     - 0.149 mV, fast (model)
    * - ``flow_violations`` and the four slack rows
      - 0, and at least 0 ns
      - (routed sequencer, see Sequencer constraints)

@@ -220,15 +220,19 @@ Findings of the review of the first cut
      - No limit changes. The extracted margin at the worst corner is set
        against the schematic's.
      - ``loop`` bench on the extracted OTA (design notes, Schematic and
-       extracted figures); the curve of phase margin against load from 4.7 nF
-       to 1 uF waits for the datasheet
+       extracted figures); the datasheet's curve of phase margin against load
+       at 15 loads from 4.7 nF to 1 uF (``make datasheet-curves``): stable up
+       to 920 nF and 50 deg up to 164 nF at fast, the worst corner
    * - C5
      - No bench disturbs VDD, although a PHY's own supply steps couple through
        the hold switch network and the output stage onto VREF.
      - medium
      - Supply rejection from VDD to VREF at 4.7 and 100 nF, and a
        supply-step transient while holding.
-     - waits for the datasheet
+     - ``psrr`` and ``supply_step`` benches, run by ``make datasheet-curves``
+       and given in the datasheet: 48 dB at 1 kHz, 14 dB at 100 kHz, 6 dB at
+       1 MHz, and up to 60 mV on VREF for a 100 mV step on 4.7 nF; no limit
+       covers them, and the datasheet tells the user to filter VDD
    * - C6
      - During the output step VREF rises in steps that look like the wake
        clock, whose current is mirrored from VB1 and VB2.

@@ -25,6 +25,14 @@ WAKE = {"release_us": 1.0, "sclk_first_us": 30.0, "sclk_period_us": 100.0, "sclk
         "stop_us": 130.0, "sample_ns": 10.0}
 START = {"refin_v": 0.9, "vref_start_v": 0.8, "vhold_start_v": 0.0, "step_ns": 1.0}
 
+# Columns that the wake measurement reads, in the wake deck's and the model's records alike
+WAKE_COLUMNS = ["time", "v(pd)", "v(sclk)", "v(smp)", "v(vref)", "v(refsrc)"]
+
+# Model parameters, in the order fit() returns them
+PARAMETERS = ["first_edge_us", "wclk_period_ns", "stall_ns", "track_tau_ns", "kick_mv", "inject_mv",
+              "hold_droop_mv_per_ms", "offset_mv", "output_delay_ns", "slew_v_per_us", "settle_khz", "pm_deg",
+              "pd_vref_mv_per_ms", "pd_vhold_mv_per_ms"]
+
 
 def environment():
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"]
@@ -95,26 +103,15 @@ def fit(results):
     droop = model.droop(data["time"], data["v(vref)"], data["v(xdut.vhold)"])
 
     # slopes in V/s are the same numbers in mV/ms
-    return {
-        "first_edge_us": clock["first_edge_us"],
-        "wclk_period_ns": clock["period_ns"],
-        "stall_ns": clock["stall_ns"],
-        "track_tau_ns": sampler["tau_ns"],
-        "kick_mv": sampler["kick_mv"],
-        "inject_mv": sampler["inject_mv"],
-        "hold_droop_mv_per_ms": sampler["droop_mv_per_ms"],
-        "offset_mv": offset["vos_mv"],
-        "output_delay_ns": slew["output_delay_ns"],
-        "slew_v_per_us": slew["slew_v_per_us"],
-        "settle_khz": slew["settle_khz"],
-        "pm_deg": margins["pm_deg"],
-        "pd_vref_mv_per_ms": droop["pd_vref_mv_per_ms"],
-        "pd_vhold_mv_per_ms": droop["pd_vhold_mv_per_ms"],
-    }
+    values = [clock["first_edge_us"], clock["period_ns"], clock["stall_ns"], sampler["tau_ns"], sampler["kick_mv"],
+              sampler["inject_mv"], sampler["droop_mv_per_ms"], offset["vos_mv"], slew["output_delay_ns"],
+              slew["slew_v_per_us"], slew["settle_khz"], margins["pm_deg"], droop["pd_vref_mv_per_ms"],
+              droop["pd_vhold_mv_per_ms"]]
+    return dict(zip(PARAMETERS, values, strict=True))
 
 
-def run_model(parameters, stimulus, record):
-    """Run the model image with these plusargs and return its record's columns."""
+def run_model(parameters, stimulus, record, columns=WAKE_COLUMNS):
+    """Run the model image with these plusargs and return the record's columns."""
     if not IMAGE.is_file():
         raise RuntimeError(f"no model image at {IMAGE}; run make first")
     arguments = [f"+{name}={value:.9g}" for name, value in {**parameters, **stimulus}.items()]
@@ -122,7 +119,7 @@ def run_model(parameters, stimulus, record):
     (record.parent / "model.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or re.search(r"error|fatal", run.stdout + run.stderr, re.IGNORECASE) or not record.is_file():
         raise RuntimeError(f"the model run failed (exit {run.returncode}): {(run.stdout + run.stderr).strip()[-300:]}")
-    return read_wrdata(str(record), ["time", "v(pd)", "v(sclk)", "v(smp)", "v(vref)", "v(refsrc)"])
+    return read_wrdata(str(record), columns)
 
 
 def main():
@@ -144,18 +141,15 @@ def main():
         parameters = fit(results)
 
         # transistors' wake-up figures
-        data = read_wrdata(str(results["wake"][0] / "wake.dat"),
-                           ["time", "v(pd)", "v(sclk)", "v(smp)", "v(vref)", "v(refsrc)"])
-        transistors = model.wake_figures(*(data[column] for column in
-                                           ["time", "v(pd)", "v(sclk)", "v(smp)", "v(vref)", "v(refsrc)"]))
+        data = read_wrdata(str(results["wake"][0] / "wake.dat"), WAKE_COLUMNS)
+        transistors = model.wake_figures(*(data[column] for column in WAKE_COLUMNS))
 
         # model's wake-up at the same corner
         folder = Path(settings["SIGNOFF_DIR"]) / "model"
         folder.mkdir(exist_ok=True)
         print(f"model: real-number model at {settings['SIGNOFF_CORNER']}", file=sys.stderr, flush=True)
         data = run_model(parameters, {**START, **WAKE}, folder / "wake.dat")
-        predicted = model.wake_figures(*(data[column] for column in
-                                         ["time", "v(pd)", "v(sclk)", "v(smp)", "v(vref)", "v(refsrc)"]))
+        predicted = model.wake_figures(*(data[column] for column in WAKE_COLUMNS))
         agreement = model.compare(predicted, transistors)
     except (RuntimeError, ValueError) as error:
         sys.exit(f"model: {error}")

@@ -7,16 +7,12 @@ from pathlib import Path
 import numpy as np
 
 from measure import model, wake
-from measure.common import read_wrdata
-from model.bench import START, WAKE, run_model
+from model.bench import PARAMETERS, START, WAKE, WAKE_COLUMNS, run_model
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "records"
 CORNERS = ["tt", "slow", "fast"]
-PARAMETERS = ["first_edge_us", "wclk_period_ns", "stall_ns", "track_tau_ns", "kick_mv", "inject_mv",
-              "hold_droop_mv_per_ms", "offset_mv", "output_delay_ns", "slew_v_per_us", "settle_khz", "pm_deg",
-              "pd_vref_mv_per_ms", "pd_vhold_mv_per_ms"]
-COLUMNS = ["time", "v(pd)", "v(sclk)", "v(smp)", "v(vref)", "v(refsrc)", "v(vhold)"]
+COLUMNS = WAKE_COLUMNS + ["v(vhold)"]
 
 # Records: 10 ms held in power-down from 0.9 V, and a wake-up followed by 100 refresh periods
 POWER_DOWN = {**START, "vref_start_v": 0.9, "vhold_start_v": 0.9, "release_us": 20000.0, "sclk_first_us": 30.0,
@@ -39,8 +35,7 @@ def fit(corner):
 
 def power_down(parameters, corner):
     """Droop of VREF and VHOLD from 0.1 to 10 ms of power-down, in mV/ms, and the record."""
-    data = run_model(parameters, POWER_DOWN, OUT / f"{corner}.pd.dat")
-    data.update(read_wrdata(str(OUT / f"{corner}.pd.dat"), ["time", "v(vhold)"]))
+    data = run_model(parameters, POWER_DOWN, OUT / f"{corner}.pd.dat", COLUMNS)
     time = data["time"]
     return {
         "pd_droop_vref_mv_per_ms": model.slope(time, data["v(vref)"], 0.1e-3, 10e-3),

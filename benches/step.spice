@@ -1,5 +1,5 @@
 * step: buffer in unity gain, small step at REFIN, ringing of the inner loops
-.param vdd=1.8 cload=4.7n esr=5m
+.param vdd=1.8 cload=4.7n esr=5m iload=0
 
 .include ip/beta_ref.spice
 .include ip/bias_gen.spice
@@ -15,10 +15,11 @@ rsrc refsrc inp 10k
 xbeta vdd 0 vdd iref beta_ref
 xbias vdd 0 vdd iref vb1 vb2 vb3 vb4 iosc bias_gen
 
-* buffer in unity gain with its load
+* buffer in unity gain with its load, and a DC load current drawn out of VREF
 xota vdd 0 vdd vdd vb1 vb2 vb3 vb4 inp out out ota
 resr out load {esr}
 cload load 0 {cload}
+iload out 0 dc {iload}
 
 .include benches/balanced_op.spice
 

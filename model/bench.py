@@ -13,7 +13,7 @@ from measure.common import read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 IMAGE = ROOT / "build" / "model" / "th_model.vvp"
 CELLS = ["beta_ref", "bias_gen", "ota", "sampler", "wake_osc"]
-LOAD = {"cload": "4.7n", "esr": "5m"}
+LOAD = {"cload": "4.7n", "esr": "5m", "iload": "0"}
 PARALLEL = 3
 
 # Lines of an ngspice log that void a run

@@ -19,7 +19,7 @@ BUILD := build
 RTL := rtl/wake_seq.sv
 SEQ_BENCH := benches/seq/wake_seq_tb.sv
 
-.PHONY: all seq flow cosim-check test signoff check wake layout layout-plot crossings records datasheet-curves clean
+.PHONY: all seq flow cosim-check test signoff check wake layout layout-plot crossings records datasheet-curves clean FORCE
 
 all: $(BUILD)/wake_seq.v $(BUILD)/wake_seq.spice $(BUILD)/wake_seq.vvp $(BUILD)/seq/rtl.vvp $(BUILD)/seq/gate.vvp \
   $(BUILD)/model/th_model.vvp layout
@@ -49,8 +49,16 @@ $(BUILD)/wake_seq.v $(BUILD)/wake_seq.json &: $(RTL) Makefile
 	  write_json $(BUILD)/wake_seq.json"
 	@echo "yosys: $$(grep -Eo '[0-9]+ +[0-9.]+ +cells' $(BUILD)/wake_seq.stat | awk '{print $$1}') cells in $(BUILD)/wake_seq.v"
 
+# Kit path of the last build
+# The file changes only with PDK_ROOT, so that a kit in another place rewrites what names its path.
+$(BUILD)/kit_path: FORCE
+	@mkdir -p $(BUILD)
+	@echo '$(PDK_ROOT)' | cmp -s - $@ || echo '$(PDK_ROOT)' > $@
+
+FORCE:
+
 # Gate-level SPICE subcircuit
-$(BUILD)/wake_seq.spice: $(BUILD)/wake_seq.json scripts/gate_spice.py
+$(BUILD)/wake_seq.spice: $(BUILD)/wake_seq.json scripts/gate_spice.py $(BUILD)/kit_path
 	@echo "spice: writing $@"
 	@$(PYTHON) scripts/gate_spice.py $(BUILD)/wake_seq.json $(CELL_SPICE) $(LIBERTY) $@
 
@@ -111,6 +119,8 @@ flow:
 # Each run deck gets the kit's tt models and the project root for its includes.
 # The d_cosim wrapper is copied into the run with $ROOT filled in, because
 # ngspice reads the copy before the one on its source path and fills in nothing.
+# The RTL run deck includes the kit's cells for the wrapper's buffers; the gate
+# netlist includes them itself.
 cosim-check: $(BUILD)/wake_seq.spice $(BUILD)/wake_seq.vvp
 	@for netlist in rtl gate; do \
 	  run=$(BUILD)/cosim/$$netlist; \
@@ -119,6 +129,7 @@ cosim-check: $(BUILD)/wake_seq.spice $(BUILD)/wake_seq.vvp
 	  { head -n 1 $$deck; \
 	    echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
 	    echo ".temp 27"; \
+	    if [[ $$netlist == rtl ]]; then echo ".include $(CELL_SPICE)"; fi; \
 	    tail -n +2 $$deck | sed 's|\$$ROOT|$(CURDIR)|g'; } > $$run/deck.sp; \
 	  mkdir -p $$run/benches; \
 	  sed 's|\$$ROOT|$(CURDIR)|g' benches/seq_cosim.spice > $$run/benches/seq_cosim.spice; \

@@ -1,7 +1,7 @@
 * run_enables: the sequencer's outputs in the run step, through kit buffers
 
-* The including deck names its supply vdd and drives smp_in, the sample clock.
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* The including deck names its supply vdd and drives smp_in, the sample clock. signoff supplies
+* the kit's cells.
 
 * bias, OTA and output on, wake clock stopped
 xbuf_bias vdd 0 0 vdd vdd en_bias sky130_fd_sc_hd__buf_2

@@ -1,5 +1,7 @@
 * wake_seq_rtl: sequencer RTL in Icarus through d_cosim, behind kit buffers
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* The kit's cells are left to the run deck. signoff supplies them, and the model bench and
+* cosim-check include them from PDK_ROOT.
 
 .subckt wake_seq_rtl VDD VSS PD SCLK WCLK EN_BIAS OSC_EN EN_OTA SMP EN_OUT
 

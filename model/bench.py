@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 IMAGE = ROOT / "build" / "model" / "th_model.vvp"
 CELLS = ["beta_ref", "bias_gen", "ota", "sampler", "wake_osc"]
 LOAD = {"cload": "4.7n", "esr": "5m", "iload": "0"}
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PARALLEL = 3
 
 # Lines of an ngspice log that void a run
@@ -35,7 +36,7 @@ PARAMETERS = ["first_edge_us", "wclk_period_ns", "stall_ns", "track_tau_ns", "ki
 
 
 def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"]
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "PDK_ROOT"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         sys.exit(f"model: {', '.join(missing)} not set; run this bench through signoff")
@@ -45,7 +46,6 @@ def environment():
 def compose(deck, folder, settings):
     """Copy a block deck into folder with the corner's header and netlist in place of its own cells."""
     lines = (ROOT / deck).read_text().splitlines()
-    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
     body = []
     for line in lines[1:]:
         include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
@@ -53,9 +53,7 @@ def compose(deck, folder, settings):
             path = include.group(1).strip("\"'")
             if path in {f"ip/{cell}.spice" for cell in CELLS}:
                 continue
-            if path.startswith("/opt/pdk/"):
-                path = kit + path[len("/opt/pdk"):]
-            elif path == "benches/seq_cosim.spice":
+            if path == "benches/seq_cosim.spice":
                 # The wrapper names the image through $ROOT, which no simulator fills in.
                 copy = folder / "seq_cosim.spice"
                 copy.write_text((ROOT / path).read_text().replace("$ROOT", str(ROOT)))
@@ -67,7 +65,9 @@ def compose(deck, folder, settings):
             continue
         else:
             body.append(line)
+    # The netlist of a command bench holds only its listed blocks, so the kit's cells are included here.
     head = [lines[0], f".include {settings['SIGNOFF_HEADER']}", f".include {settings['SIGNOFF_NETLIST']}",
+            f".include {settings['PDK_ROOT']}/{KIT_CELLS}",
             ".param " + " ".join(f"{name}={value}" for name, value in LOAD.items())]
     (folder / "deck.sp").write_text("\n".join(head + body) + "\n")
 

@@ -4,7 +4,6 @@ Bias power-down and restart bench
 .include ip/beta_ref.spice
 .include ip/bias_gen.spice
 .include ip/wake_osc.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Supplies
 * The logic has its own source, so i(vdd) is the analog current alone.

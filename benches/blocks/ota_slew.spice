@@ -4,7 +4,6 @@ Buffer large-step bench
 .include ip/beta_ref.spice
 .include ip/bias_gen.spice
 .include ip/ota.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Supplies
 Vdd vdd 0 {vdd}

@@ -7,7 +7,6 @@ Power-down droop bench
 .include ip/sampler.spice
 .include ip/ota.spice
 .include ip/th_analog.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Supplies
 Vdd vdd 0 {vdd}

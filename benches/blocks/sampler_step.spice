@@ -2,7 +2,6 @@ Sampler step bench
 
 .param vdd=1.8
 .include ip/sampler.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Supplies
 Vdd vdd 0 {vdd}

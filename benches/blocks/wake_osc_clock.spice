@@ -5,7 +5,6 @@ Wake clock bench
 .include ip/bias_gen.spice
 .include ip/wake_osc.spice
 .include ip/ota.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Supplies
 * The logic has its own source, so i(vdd) is the analog current alone.

@@ -50,17 +50,37 @@ end
 ac dec 20 1 100meg
 let hold_db = vdb(vref)
 let vhold_db = vdb(xdut.vhold)
+
+* Start every measure at a value that none gives, because a measure that finds no event keeps
+* the vector it had. The deck stops where one is left. The sweep's 1 kHz and 100 MHz points lie
+* a rounding error off 1k and 100meg, so the window of the largest gain reaches past each.
+let unmeasured = -1e30
+foreach name gain_1k gain_100k gain_1m gain_peak
+  let $name = unmeasured
+end
 meas ac gain_1k find vdb(vref) at=1k
 meas ac gain_100k find vdb(vref) at=100k
 meas ac gain_1m find vdb(vref) at=1meg
-meas ac gain_peak max vdb(vref) from=1k to=100meg
+meas ac gain_peak max vdb(vref) from=999 to=101meg
+foreach name gain_1k gain_100k gain_1m gain_peak
+  if $name eq unmeasured
+    echo Error: measure $name found no event
+    quit 1
+  end
+end
 set holding = $curplot
 
 * the same with VHOLD refreshed, for the figure at 1 Hz
 alter rrefresh = 1k
 ac dec 20 1 100meg
 let refreshed_db = vdb(vref)
+let unmeasured = -1e30
+let gain_low = unmeasured
 meas ac gain_low find vdb(vref) at=1
+if gain_low eq unmeasured
+  echo Error: measure gain_low found no event
+  quit 1
+end
 let hold_db = {$holding}.hold_db
 let vhold_db = {$holding}.vhold_db
 wrdata psrr.dat hold_db vhold_db refreshed_db

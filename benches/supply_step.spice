@@ -36,6 +36,13 @@ save v(vdd) v(smp) v(vref) v(xdut.vhold)
 tran 5n 90u 0 20n
 wrdata supply_step.dat v(vdd) v(smp) v(vref) v(xdut.vhold)
 
+* Start every measure at a value that none gives, because a measure that finds no event keeps
+* the vector it had. The deck stops where one is left.
+let unmeasured = -1e30
+foreach name hold_early hold_before hold_during hold_after vref_before vref_high vref_low first_worst first_end second_worst second_end
+  let $name = unmeasured
+end
+
 * settled levels before the step, while it lasts and after the supply is back
 meas tran hold_early avg v(xdut.vhold) from=15u to=20u
 meas tran hold_before avg v(xdut.vhold) from=25u to=30u
@@ -45,6 +52,20 @@ meas tran vref_before avg v(vref) from=25u to=30u
 meas tran vref_high max v(vref) from=30u to=90u
 meas tran vref_low min v(vref) from=30u to=90u
 
+* largest deviation of VREF from its level before the step after each edge, and where it ends
+let deviation = abs(v(vref) - vref_before)
+meas tran first_worst max deviation from=30u to=50u
+meas tran first_end find deviation at=50u
+meas tran second_worst max deviation from=50u to=90u
+meas tran second_end find deviation at=90u
+
+foreach name hold_early hold_before hold_during hold_after vref_before vref_high vref_low first_worst first_end second_worst second_end
+  if $name eq unmeasured
+    echo Error: measure $name found no event
+    quit 1
+  end
+end
+
 * Take the hold droop out of the VHOLD shifts. Its rate is read over the 10 us before the step,
 * because at fast it is near 2 mV/ms and would be 0.1 mV of the shift after the step.
 let droop = (hold_before - hold_early)/10u
@@ -53,12 +74,37 @@ let hold_shift_mv = 1e3*(hold_after - hold_before - droop*57.5u)
 let peak_mv = 1e3*max(vref_high - vref_before, vref_before - vref_low)
 let droop_mv_per_ms = droop
 
-* time from each edge to the last exit of VREF from 0.5 mV about its level before the step
-let deviation = abs(v(vref) - vref_before)
-meas tran first_last when deviation=0.5m cross=last from=30u to=50u
-meas tran second_last when deviation=0.5m cross=last from=50u to=90u
-let recover_first_us = 1e6*(first_last - 30u)
-let recover_second_us = 1e6*(second_last - 50u)
+* Time from each edge to the last exit of VREF from 0.5 mV about its level before the step. It is
+* 0 where VREF never leaves, and the whole span where VREF is still outside at its end, because
+* the last crossing would then be the exit, not the return.
+let recover_first_us = 0
+if first_end gt 0.5m
+  let recover_first_us = 20
+else
+  if first_worst gt 0.5m
+    let first_last = unmeasured
+    meas tran first_last when deviation=0.5m cross=last from=30u to=50u
+    if first_last eq unmeasured
+      echo Error: measure first_last found no event
+      quit 1
+    end
+    let recover_first_us = 1e6*(first_last - 30u)
+  end
+end
+let recover_second_us = 0
+if second_end gt 0.5m
+  let recover_second_us = 40
+else
+  if second_worst gt 0.5m
+    let second_last = unmeasured
+    meas tran second_last when deviation=0.5m cross=last from=50u to=90u
+    if second_last eq unmeasured
+      echo Error: measure second_last found no event
+      quit 1
+    end
+    let recover_second_us = 1e6*(second_last - 50u)
+  end
+end
 print peak_mv recover_first_us recover_second_us hold_step_mv hold_shift_mv droop_mv_per_ms
 .endc
 .end

@@ -23,7 +23,7 @@ xdut vdd 0 refin vref en_bias osc_en en_ota smp en_out wclk th_analog
 resr vref load {esr}
 cload load 0 {cload}
 .ic v(load)=0.9 v(vref)=0.9 v(xdut.vhold)=0.9
-.nodeset v(xdut.xota.v1)=0.7 v(xdut.xota.d1)=0.7 v(xdut.xota.v2)=0.5 v(xdut.xota.v3)=0.5
+.nodeset v(xdut.xota.v1)=0.72 v(xdut.xota.d1)=0.72 v(xdut.xota.v2)=0.6 v(xdut.xota.v3)={vdd-0.55} v(xdut.xota.v4)=0.55
 
 * load current with 10 ns edges, drawn out of VREF from 30 to 50 us and returned from 70 to 90 us
 * Each level lasts 20 us: 10 us to recover, then the ripple window, then the settled level.

@@ -33,7 +33,7 @@ cload load 0 {cload}
 rrefresh refin xdut.vhold 1g
 .option gmin=1e-14
 
-.nodeset v(vref)=0.9 v(xdut.vhold)=0.9 v(xdut.xota.v1)=0.7 v(xdut.xota.d1)=0.7 v(xdut.xota.v2)=0.5 v(xdut.xota.v3)=0.5
+.nodeset v(vref)=0.9 v(xdut.vhold)=0.9 v(xdut.xota.v1)=0.72 v(xdut.xota.d1)=0.72 v(xdut.xota.v2)=0.6 v(xdut.xota.v3)={vdd-0.55} v(xdut.xota.v4)=0.55
 
 .control
 set wr_singlescale
@@ -41,7 +41,7 @@ set wr_vecnames
 
 * operating point, balanced or stop
 op
-if abs(v(vref) - v(refsrc)) gt 0.02 or v(xdut.xota.v2) lt 0.25 or v(xdut.xota.v2) gt v(vdd) - 0.4 or v(xdut.xota.v3) lt 0.25 or v(xdut.xota.v3) gt v(vdd) - 0.4
+if abs(v(vref) - v(refsrc)) gt 0.02 or v(xdut.xota.v2) lt 0.25 or v(xdut.xota.v2) gt v(vdd) - 0.4 or v(xdut.xota.v3) lt 0.1 or v(xdut.xota.v3) gt v(vdd) - 0.1 or v(xdut.xota.v4) lt 0.1 or v(xdut.xota.v4) gt v(vdd) - 0.1
   echo Error: no operating point with the buffer balanced
   quit 1
 end

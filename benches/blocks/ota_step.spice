@@ -16,7 +16,7 @@ xbias vdd 0 vdd iref vb1 vb2 vb3 vb4 iosc bias_gen
 xota vdd 0 vdd vdd vb1 vb2 vb3 vb4 inp out out ota
 resr out load {esr}
 cload load 0 {cload}
-.nodeset v(out)=0.9 v(xota.v1)=0.7 v(xota.d1)=0.7 v(xota.v2)=0.5 v(xota.v3)=0.5
+.nodeset v(out)=0.9 v(xota.v1)=0.72 v(xota.d1)=0.72 v(xota.v2)=0.6 v(xota.v3)={vdd-0.55} v(xota.v4)=0.55
 
 .control
 save v(out)

@@ -80,10 +80,11 @@ xm11 v2 v1 s11 VSS sky130_fd_pr__nfet_01v8 w=14.7 l=6 ad=4.26 as=4.26 pd=30 ps=3
 xs11 s11 EN_OTA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm12 v2 VB1 s12 VDD sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6
 xs12 s12 en_otab VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* RD1-CD1 around stage 2, 750 kohm and 1 pF, bottom plate on the stage output. The 0.75 us
-* of RD1 CD1 is a doublet below the loop's unity gain, so it sets the tail of a large step.
+* RD1-CD1 around stage 2, 750 kohm and 0.65 pF, bottom plate on the stage output. RD1 CD1 is a
+* doublet below the loop's unity gain, so it sets the tail of a large step: 1 pF left VREF 0.4 mV
+* over its final value after the wake-up's 100 mV step, and 0.65 pF leaves none.
 xrd1 v1 x1 VSS sky130_fd_pr__res_high_po w=0.35 l=754
-xcd1 x1 v2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcd1 x1 v2 sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * stage 3: M13 drives both output gates through the class-AB pair, M14 is the feedforward sink
 * M14 copies M9 at its density, 25 uA.

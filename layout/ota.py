@@ -1,8 +1,25 @@
 """Drawn OTA core"""
 
+import math
 import sys
 
 import klayout.db as kdb
+
+# Sizes that a designer would change (um), each as its device in ip/ota.spice
+
+RD1_LENGTH = 754
+RD2_LENGTH = 120        # RD2a and RD2b
+RG_LENGTH = 1005
+RF_LENGTH = 1077
+CC_WIDTH = 111.6
+CC_HEIGHT = 89.3
+CD1_SIDE = 18
+CD2_SIDE = 21
+CF_SIDE = 87
+PAIR_FINGER = 5         # M1, M2: 8 fingers each, in two rows
+TAIL_FINGER = 5.1       # M0: three in series of three in parallel
+SOURCE_FINGER = 20      # M3, M4: 12 fingers each
+MIRROR_FINGER = 12      # M9, M10, M14: 4 fingers each
 
 # kit layers (GDS layer, datatype)
 LAYERS = {
@@ -33,10 +50,12 @@ VIA3_PITCH = 2000
 TAP = 410
 IMPLANT = 125
 WELL = 180
+WELL_GAP = 1300         # between n-wells on different nets
 LVT = 180
 BUS = 320
 TRUNK = 400
 ISLAND_GAP = 400
+LVT_GAP = 800           # extra island gap on both sides of the lvt pfets, for their marker
 CLEAR = 700
 LEVEL_PITCH = 600
 TRUNK_PITCH = 800
@@ -242,11 +261,12 @@ def ring(canvas, kind, x1, y1, x2, y2):
 
 # Poly resistor
 
-def resistor(canvas, x, top, length, first="left"):
+def resistor(canvas, x, top, length, first="left", count=None):
     """res_high_po of w = 0.35 um as horizontal bars of equal length stacked down from top,
     joined in series by local interconnect at alternate ends. The first terminal is bar 0's
-    head on the side first. Returns both terminal heads and the outline."""
-    count = -(-nm(length) // RESISTOR_BAR_MAX)
+    head on the side first, the last is on the same side for an even count of bars.
+    Returns both terminal heads and the outline."""
+    count = count or -(-nm(length) // RESISTOR_BAR_MAX)
     bar = snap(nm(length) / count)
     heads = []
     for index in range(count):
@@ -336,10 +356,10 @@ class Row:
     islands (place = "over") or below them ("below"); gate bars are on top, with a met1 riser
     to a met2 level above each bar."""
 
-    def __init__(self, canvas, router, kind, x1, x2, y0, nets, gates, place="over", height=0):
+    def __init__(self, canvas, router, kind, x1, x2, y0, nets, gates, place="over", height=0, rail=None):
         self.canvas, self.router, self.kind = canvas, router, kind
         self.x1, self.x2, self.y0 = x1, x2, y0
-        self.rail = "VSS" if kind.startswith("nfet") else "VDD"
+        self.rail = rail or ("VSS" if kind.startswith("nfet") else "VDD")
         self.devices = []
         start = y0 + TAP + CLEAR
         if place == "over":
@@ -389,7 +409,7 @@ class Row:
                 router.via(self.rail, x, y)
 
         implant(self.canvas, self.kind, [device.box for device in self.devices])
-        ring(self.canvas, "ptap" if self.rail == "VSS" else "ntap", self.x1, self.y0, self.x2, self.y1)
+        ring(self.canvas, "ptap" if self.kind.startswith("nfet") else "ntap", self.x1, self.y0, self.x2, self.y1)
 
     def land(self, net):
         """Land the net's trunk on every level of this row that carries the net."""
@@ -400,27 +420,32 @@ class Row:
 
 
 def islands(row, x, specs):
-    """Place islands left to right from x; each spec is (w, l, columns, gates) or ("dummy", w, l)."""
+    """Place islands left to right from x; each spec is (w, l, columns, gates), ("dummy", w, l)
+    or ("space", width). Returns the devices."""
+    devices = []
     for spec in specs:
+        if spec[0] == "space":
+            x += spec[1]
+            continue
         if spec[0] == "dummy":
             device = row.dummy(x, spec[1], spec[2])
         else:
             device = row.add(x, *spec)
+        devices.append(device)
         x += device.width + ISLAND_GAP
+    return devices
 
 
-# Sizes that a designer would change (um), each as its device in ip/ota.spice
-
-RD1_LENGTH = 754
-RD2_LENGTH = 161
-# Cc/2 no taller than the core, so that the OUT strap and v2's tab pass below the plates
-CC_WIDTH = 111.6
-CC_HEIGHT = 89.3
-CD1_SIDE = 22.2
-CD2_SIDE = 31.5
-PAIR_FINGER = 5         # M1, M2: 8 fingers each, in two rows
-SOURCE_FINGER = 20      # M3, M4: 8 fingers each
-MIRROR_FINGER = 12      # M9, M10, M14: 4 fingers each, M11: 2
+def extent(specs):
+    """Width of the islands that islands() places for specs."""
+    width = -ISLAND_GAP
+    for spec in specs:
+        if spec[0] == "space":
+            width += spec[1]
+            continue
+        l, count = (spec[2], 2) if spec[0] == "dummy" else (spec[1], len(spec[2]))
+        width += (count - 1) * l + count * SD + ISLAND_GAP
+    return width
 
 
 def nm(value):
@@ -436,99 +461,132 @@ def build():
     router = Router(canvas)
     margin = TAP + CLEAR
 
-    # take the core width from the stage 1 source row
-    unit = 2 * nm(8) + 3 * SD
-    source_row = 2 * (nm(8) + 2 * SD) + 8 * unit + (2 * nm(4) + 3 * SD) + (nm(4) + 2 * SD) + 11 * ISLAND_GAP
-    core = 2 * margin + source_row
+    # take the core width from the stage 1 source row: M3 (A) and M4 (B) in ABBA BAAB ABBA, then M12
+    w, l = nm(SOURCE_FINGER), nm(8)
+    pattern = {"A": (w, l, ["s3", "f1", "s3"], "VB1"), "B": (w, l, ["s4", "f2", "s4"], "VB1")}
+    source_specs = ([("dummy", w, l)] + [pattern[name] for name in "ABBABAABABBA"] + [("dummy", w, l)]
+                    + [(nm(16), nm(4), ["s12", "v2", "s12"], "VB1"), ("dummy", nm(16), nm(4))])
+    core = 2 * margin + extent(source_specs)
     axis = snap(core / 2)
     right = core - margin
 
-    # place the enable nfets, clamps and stage 2 switch
+    # place the enable nfets, clamps, filter switches and the class-AB bias sink
     small_n = Row(canvas, router, "nfet", 0, core, 0,
-                  ["VSS", "en_otab", "s11", "en_outb", "v1", "d1"],
-                  ["EN_OTA", "EN_OUT", "en_otab", "en_outb"], place="below", height=nm(2))
-    islands(small_n, right - nm(14), [
-        (nm(0.5), nm(0.15), ["VSS", "en_otab"], "EN_OTA"),      # xien_n
-        (nm(2), nm(0.15), ["VSS", "s11"], "EN_OTA"),            # xs11
-        (nm(0.5), nm(0.15), ["VSS", "en_outb"], "EN_OUT"),      # xiout_n
-        (nm(1), nm(0.15), ["VSS", "v1"], "en_otab"),            # xkv1
+                  ["VSS", "en_otab", "en_outb", "v1", "d1", "v4", "vb2f", "s11", "VB2", "rf", "bp", "sbp", "vabp"],
+                  ["EN_OTA", "EN_OUT", "en_otab", "en_outb", "VB4"], place="below", height=nm(4))
+    islands(small_n, margin + nm(4), [
+        (nm(1), nm(0.15), ["rf", "VB2"], "EN_OTA"),             # xsf
+        (nm(2), nm(0.15), ["VB2", "bp"], "EN_OTA"),             # xbp1
+        (nm(2), nm(0.15), ["bp", "vb2f"], "en_outb"),           # xbp2
+        (nm(1), nm(0.15), ["vb2f", "VSS"], "en_otab"),          # xkf
+    ])
+    islands(small_n, axis - nm(2), [
         (nm(1), nm(0.15), ["VSS", "d1"], "en_otab"),            # xkd1
         (nm(1), nm(0.15), ["d1", "v1"], "en_outb"),             # xhn
+        (nm(1), nm(0.15), ["v1", "VSS"], "en_otab"),            # xkv1
+    ])
+    islands(small_n, right - nm(20), [
+        (nm(0.5), nm(0.15), ["VSS", "en_otab"], "EN_OTA"),      # xien_n
+        (nm(0.5), nm(0.15), ["VSS", "en_outb"], "EN_OUT"),      # xiout_n
+        (nm(1), nm(0.15), ["VSS", "v4"], "en_otab"),            # xkv4
+        (nm(2), nm(0.15), ["VSS", "s11"], "EN_OTA"),            # xs11
+        (nm(1), nm(0.15), ["VSS", "sbp"], "EN_OTA"),            # xsbp
+        (nm(4), nm(2), ["sbp", "vabp"], "VB4"),                 # MBP
     ])
 
-    # place the current buffers' nfets and the stage 4 pull-down
+    # place the current buffers' nfets, the output sinks and the class-AB nfets with their replicas
     stage_n = Row(canvas, router, "nfet", 0, core, small_n.y1 - TAP,
-                  ["VSS", "n1", "d1", "n2", "v1", "s16", "OUT"],
-                  ["VB3", "v1", "EN_OUT"], height=nm(10))
-    islands(stage_n, axis, [
-        (nm(6), nm(0.5), ["n1", "d1", "n1", "d1", "n1"], "VB3"),                         # M7
-        (nm(6), nm(0.5), ["n2", "v1", "n2", "v1", "n2"], "VB3"),                         # M8
-    ])
-    islands(stage_n, right - nm(18), [
-        (nm(10), nm(1), ["s16", "OUT"] * 4 + ["s16"], "v1"),                             # M16
-        (nm(10), nm(0.15), ["VSS", "s16", "VSS"], "EN_OUT"),                             # xs16
-    ])
+                  ["VSS", "n1", "d1", "n2", "v1", "s16", "OUT", "v3", "v4", "rb", "vabn"],
+                  ["VB3", "v1", "v4", "EN_OUT", "vabn", "rb"], place="below", height=nm(10))
+    buffers_n = [
+        (nm(6), nm(0.5), ["n1", "d1", "n1", "d1", "n1"], "VB3"),      # M7
+        (nm(6), nm(0.5), ["n2", "v1", "n2", "v1", "n2"], "VB3"),      # M8
+    ]
+    islands(stage_n, axis - snap(extent(buffers_n) / 2), buffers_n)
+    output_n = [
+        (nm(10), nm(0.5), ["VSS", "s16", "VSS", "s16"], "EN_OUT"),    # xs16
+        (nm(7), nm(1), ["s16", "OUT"] * 2 + ["s16"], "v1"),           # M16
+        (nm(10), nm(0.5), ["s16", "OUT"], "v4"),                      # M17
+        (nm(1), nm(0.5), ["VSS", "rb"], "rb"),                         # MR17
+        (nm(2.5), nm(0.5), ["rb", "vabn"], "vabn"),                    # MRAN
+        (nm(4), nm(0.5), ["v4", "v3"], "vabn"),                        # MAN
+    ]
+    devices = islands(stage_n, right - extent(output_n), output_n)
+    implant(canvas, "nfet_lvt", [device.box for device in devices[2:]])
 
-    # place the mirror: M9 and M10 in ABBA, M14 and M11 beside them
-    mirror = Row(canvas, router, "nfet", 0, core, stage_n.y1 - TAP,
-                 ["VSS", "v3", "n1", "n2", "s11", "v2"], ["d1", "v1"], height=nm(MIRROR_FINGER))
+    # place M5 and M6 side by side, each in a well of its own tied to its source
+    buffers = []
+    for net, drain in (("f1", "d1"), ("f2", "v1")):
+        spec = (nm(10), nm(0.5), [net, drain] * 3 + [net], "vb2f")
+        span = extent([spec]) + 2 * margin
+        x1 = axis - WELL - WELL_GAP // 2 - span if net == "f1" else axis + WELL + WELL_GAP // 2
+        row = Row(canvas, router, "pfet", x1, x1 + span, stage_n.y1 + 800, [net, drain], ["vb2f"],
+                  height=nm(10), rail=net)
+        islands(row, x1 + margin, [spec])
+        buffers.append(row)
+
+    # place the mirror: M9 and M10 in ABBA with M14 in one island, M11 beside them
+    mirror = Row(canvas, router, "nfet", 0, core, buffers[0].y1 + 800,
+                 ["VSS", "v4", "n1", "n2", "s11", "v2"], ["d1", "v1"], height=nm(14.7))
     w, l = nm(MIRROR_FINGER), nm(6)
-    mirror_row = 2 * (l + 2 * SD) + (12 * l + 13 * SD) + (2 * l + 3 * SD) + 3 * ISLAND_GAP
-    islands(mirror, right - mirror_row, [
+    mirror_specs = [
         ("dummy", w, l),
-        (w, l, ["VSS", "n1", "VSS", "n2", "VSS", "n2", "VSS", "n1", "VSS", "v3", "VSS", "v3", "VSS"], "d1"),   # M9 M10 M14
-        (w, l, ["s11", "v2", "s11"], "v1"),                                             # M11
-        ("dummy", w, l),
-    ])
+        (w, l, ["VSS", "n1", "VSS", "n2", "VSS", "n2", "VSS", "n1", "VSS", "v4", "VSS", "v4", "VSS"], "d1"),   # M9 M10 M14
+        (nm(14.7), l, ["s11", "v2"], "v1"),                                             # M11
+        ("dummy", nm(14.7), l),
+    ]
+    islands(mirror, right - extent(mirror_specs), mirror_specs)
 
-    # place the source switches, enable pfets and clamps in the n-well
+    # place the source switches, enable pfets, clamps and the class-AB bias source in the n-well
     well_bottom = mirror.y1 + 800
     small_p = Row(canvas, router, "pfet", 0, core, well_bottom,
-                  ["VDD", "s3", "s4", "s12", "en_otab", "v2", "v3", "en_outb", "d1", "v1"],
-                  ["en_otab", "EN_OTA", "EN_OUT"], place="below", height=nm(5))
+                  ["VDD", "s3", "s4", "s12", "en_otab", "en_outb", "v2", "v3", "d1", "v1", "sbn", "vabn"],
+                  ["en_otab", "EN_OTA", "EN_OUT", "VB1"], place="below", height=nm(5))
     islands(small_p, axis - nm(26), [
         (nm(5), nm(0.15), ["VDD", "s3", "VDD"], "en_otab"),     # xs3
         (nm(5), nm(0.15), ["VDD", "s4", "VDD"], "en_otab"),     # xs4
     ])
-    islands(small_p, right - nm(12), [
+    islands(small_p, axis - nm(0.5), [
+        (nm(1), nm(0.15), ["d1", "v1"], "EN_OUT"),              # xhp
+    ])
+    islands(small_p, right - nm(20), [
         (nm(2), nm(0.15), ["VDD", "s12"], "en_otab"),           # xs12
         (nm(1), nm(0.15), ["VDD", "en_otab"], "EN_OTA"),        # xien_p
         (nm(1), nm(0.15), ["VDD", "v2"], "EN_OTA"),             # xkv2
         (nm(1), nm(0.15), ["VDD", "v3"], "EN_OTA"),             # xkv3
         (nm(1), nm(0.15), ["VDD", "en_outb"], "EN_OUT"),        # xiout_p
-        (nm(1), nm(0.15), ["d1", "v1"], "EN_OUT"),              # xhp
+        (nm(1), nm(0.15), ["VDD", "sbn"], "en_otab"),           # xsbn
+        (nm(4), nm(2), ["vabn", "sbn", "vabn"], "VB1"),         # MBN
     ])
 
-    # place the current buffers' pfets, stage 3 and the stage 4 pull-up
+    # place stage 3, the output source and the class-AB pfet, each lvt device beside its replica
     stage_p = Row(canvas, router, "pfet", 0, core, small_p.y1 - TAP,
-                  ["VDD", "f1", "d1", "f2", "v1", "v3", "s15", "OUT"],
-                  ["VB2", "v2", "en_outb", "v3"], height=nm(10))
-    islands(stage_p, axis - snap((2 * (6 * nm(0.5) + 7 * SD) + ISLAND_GAP) / 2), [
-        (nm(10), nm(0.5), ["f1", "d1"] * 3 + ["f1"], "VB2"),    # M5
-        (nm(10), nm(0.5), ["f2", "v1"] * 3 + ["f2"], "VB2"),    # M6
-    ])
-    islands(stage_p, right - nm(14), [
-        (nm(10), nm(0.5), ["VDD", "v3", "VDD"], "v2"),          # M13
-        (nm(10), nm(0.15), ["VDD", "s15"] * 2 + ["VDD"], "en_outb"),   # xs15
-        (nm(10), nm(0.5), ["s15", "OUT"] * 5 + ["s15"], "v3"),  # M15
-    ])
+                  ["VDD", "v3", "s15", "OUT", "ra", "vabp", "v4"],
+                  ["v2", "en_outb", "v3", "ra", "vabp"], place="below", height=nm(10))
+    output_p = [
+        (nm(10), nm(0.5), ["VDD", "s15"] * 3 + ["VDD"], "en_outb"),   # xs15
+        ("space", LVT_GAP),
+        (nm(10), nm(0.5), ["s15", "OUT"] * 2 + ["s15"], "v3"),        # M15
+        (nm(1), nm(0.5), ["VDD", "ra"], "ra"),                         # MR15
+        (nm(5), nm(0.5), ["ra", "vabp"], "vabp"),                      # MRAP
+        (nm(8), nm(0.5), ["v3", "v4"], "vabp"),                        # MAP
+        ("space", LVT_GAP),
+        (nm(10), nm(0.5), ["VDD", "v3", "VDD"], "v2"),                # M13
+    ]
+    devices = islands(stage_p, right - extent(output_p), output_p)
+    implant(canvas, "pfet_lvt", [device.box for device in devices[1:5]])
 
-    # place the stage 1 sources, M3 (A) and M4 (B) in ABBA BAAB, then M12
+    # place the stage 1 sources
     sources = Row(canvas, router, "pfet", 0, core, stage_p.y1 - TAP,
                   ["VDD", "s3", "f1", "s4", "f2", "s12", "v2"], ["VB1"], height=nm(SOURCE_FINGER))
-    w, l = nm(SOURCE_FINGER), nm(8)
-    a = (w, l, ["s3", "f1", "s3"], "VB1")
-    b = (w, l, ["s4", "f2", "s4"], "VB1")
-    islands(sources, margin, [
-        ("dummy", w, l), a, b, b, a, b, a, a, b, ("dummy", w, l),
-        (nm(16), nm(4), ["s12", "v2", "s12"], "VB1"),           # M12
-        ("dummy", nm(16), nm(4)),
-    ])
+    islands(sources, margin, source_specs)
 
-    rows = [small_n, stage_n, mirror, small_p, stage_p, sources]
+    rows = [small_n, stage_n] + buffers + [mirror, small_p, stage_p, sources]
     for row in rows:
         row.finish()
     canvas.box("nwell", -WELL, well_bottom - WELL, core + WELL, sources.y1 + WELL)
+    for row in buffers:
+        canvas.box("nwell", row.x1 - WELL, row.y0 - WELL, row.x2 + WELL, row.y1 + WELL)
 
     # place the input pair, M1 (A) and M2 (B) in ABBA over BAAB on a shared tail
     # The two rows face each other, so one INN bar serves both and the INP bars lie outside.
@@ -554,8 +612,10 @@ def build():
     implant(canvas, "nfet_lvt", [device.box for device in pair])
 
     # place the tail source and its switch clear of the lvt marker
+    # Its three series groups of three fingers share one island, tail to t1, t1 to t2, t2 to s0.
     x = start + 2 * (end + ISLAND_GAP) + main + nm(1.5)
-    tail = mos(canvas, "nfet", x, lower, nm(4), nm(2), ["tail", "s0"], "VB4")
+    tail = mos(canvas, "nfet", x, lower, nm(TAIL_FINGER), nm(2),
+               ["tail", "t1", "tail", "t1", "t2", "t1", "t2", "s0", "t2", "s0"], "VB4")
     x += tail.width + ISLAND_GAP
     tail_switch = mos(canvas, "nfet", x, lower, nm(1), nm(0.15), ["s0", "VSS"], "EN_OTA", sides={"EN_OTA": "bottom"})
     implant(canvas, "nfet", [tail.box, tail_switch.box])
@@ -563,7 +623,8 @@ def build():
     # join the pair's columns on levels over each row
     pair_levels = {}
     for y in (lower, upper):
-        pair_levels[y] = {net: y + 500 + index * LEVEL_PITCH for index, net in enumerate(["VSS", "tail", "f1", "f2", "s0"])}
+        pair_levels[y] = {net: y + 500 + index * LEVEL_PITCH
+                          for index, net in enumerate(["VSS", "tail", "f1", "f2", "s0", "t1", "t2"])}
     for device in pair + [tail, tail_switch]:
         levels = pair_levels[device.y]
         for x, net in device.columns:
@@ -579,29 +640,35 @@ def build():
 
     top = pair_y1
 
-    # set the trunk columns, the input stage's near the axis and the later stages' at the right
+    # set the trunk columns: the input stage's near the axis, the filter's at the left, the later stages' at the right
     trunks = {
         "INP": axis - 2400, "f1": axis - 1200, "tail": axis, "f2": axis + 1200, "INN": axis + 2400,
-        "d1": axis + 4000, "v1": axis + 4800, "n1": axis + 5600, "n2": axis + 6400,
-        "VB1": axis - 14000, "VB2": axis - 14800, "VDD": axis - 15600,
-        "s3": axis - 22000, "s4": axis - 22800, "VSS": TAP / 2,
+        "d1": axis - 3600, "v1": axis + 3600, "n1": axis + 4800, "n2": axis + 6000,
+        "VB1": axis - 14000, "VDD": axis - 15600, "s3": axis - 22000, "s4": axis - 22800,
+        "VSS": TAP / 2, "vb2f": 2600, "rf": 3400, "VB2": 4200,
         "VB4": centre_of(tail.bars["VB4"])[0], "EN_OTA": centre_of(tail_switch.bars["EN_OTA"])[0],
     }
-    for index, net in enumerate(["v2", "v3", "OUT", "s11", "s12", "en_otab", "en_outb", "EN_OUT", "VB3"]):
+    # Each output gate's trunk runs between trunks that follow its own rail (v3 between ra and s12,
+    # v4 between s11 and en_otab). vb2f stays at the left and below the n-well, clear of nets that follow VDD.
+    for index, net in enumerate(["v2", "s11", "v4", "en_otab", "OUT", "en_outb", "ra", "v3", "s12", "EN_OUT",
+                                 "VB3", "vabp", "vabn", "rb"]):
         trunks[net] = right - nm(16) + index * TRUNK_PITCH
     router.trunks = trunks
 
     # land the trunks on the row levels
     spans = {
-        "f1": [sources, stage_p], "f2": [sources, stage_p],
-        "d1": [stage_p, small_p, mirror, stage_n, small_n],
-        "v1": [stage_p, small_p, mirror, stage_n, small_n],
-        "n1": [mirror, stage_n], "n2": [mirror, stage_n],
-        "VB1": [sources], "VB2": [stage_p], "s3": [sources, small_p], "s4": [sources, small_p],
-        "v2": [sources, stage_p, small_p, mirror], "v3": [stage_p, small_p, mirror],
-        "OUT": [stage_p, stage_n], "s11": [mirror, small_n], "s12": [sources, small_p],
+        "f1": [sources, buffers[0]], "f2": [sources, buffers[1]],
+        "d1": [buffers[0], small_p, mirror, stage_n, small_n],
+        "v1": [buffers[1], small_p, mirror, stage_n, small_n],
+        "n1": [mirror, stage_n], "n2": [mirror, stage_n], "vb2f": [buffers[0], small_n],
+        "VB1": [sources, small_p], "s3": [sources, small_p], "s4": [sources, small_p],
+        "v2": [sources, stage_p, small_p, mirror], "v3": [stage_p, small_p, stage_n],
+        "v4": [stage_p, mirror, stage_n, small_n], "OUT": [stage_p, stage_n],
+        "s11": [mirror, small_n], "s12": [sources, small_p],
         "en_otab": [small_p, small_n], "en_outb": [stage_p, small_p, small_n],
         "EN_OUT": [small_p, stage_n, small_n], "EN_OTA": [small_p, small_n], "VB3": [stage_n],
+        "VB4": [small_n], "VB2": [small_n], "rf": [small_n],
+        "vabp": [stage_p, small_n], "vabn": [small_p, stage_n], "ra": [stage_p], "rb": [stage_n],
     }
     for net, span in spans.items():
         for row in span:
@@ -637,8 +704,9 @@ def build():
         ring_landing("VSS", y)
 
     # place Cc/2 twice, mirrored about the pair's axis, and join their bottom plates below them
+    # The plates start just under the mirror's n2 level, so that both top-plate straps run straight in.
     cc = nm(CC_WIDTH)
-    cc_y = top - 140 - nm(CC_HEIGHT)
+    cc_y = mirror.levels["n2"] - 1000
     left_cc = mim(canvas, -2140 - cc, cc_y, cc, nm(CC_HEIGHT))
     right_cc = mim(canvas, core + 2140, cc_y, cc, nm(CC_HEIGHT))
     out_y = cc_y - 700
@@ -658,69 +726,90 @@ def build():
     canvas.box("met4", trunks["n2"] - 200, n2_y - 200, right_cc[0] + 1000, n2_y + 200)
     via3(canvas, trunks["n2"], n2_y)
 
-    # place RD1-CD1 and RD2-CD2 under the right Cc/2
-    column = core + 2140
-    rd1_top = out_y - 300 - 2500
-    rd1_v1, rd1_x1, rd1_box = resistor(canvas, column + RESISTOR_HEAD + 200, rd1_top, RD1_LENGTH, first="left")
-    rd2_top = rd1_box[1] - 1500 - 200
-    rd2_v2, rd2_x2, rd2_box = resistor(canvas, column + RESISTOR_HEAD + 200, rd2_top, RD2_LENGTH, first="right")
-    cd_top = rd2_box[1] - 2000
-    cd2 = mim(canvas, column, cd_top - nm(CD2_SIDE), nm(CD2_SIDE))
-    cd1 = mim(canvas, column + cc - nm(CD1_SIDE), cd_top - nm(CD1_SIDE), nm(CD1_SIDE))
+    # place CF under the left Cc/2, bottom plate on VSS, and RF under the core beside the filter switches
+    cf = mim(canvas, -2140 - nm(CF_SIDE), out_y - 1800 - nm(CF_SIDE), nm(CF_SIDE))
+    vss_y = snap((cf[1] + cf[3]) / 2)
+    canvas.box("met3", cf[2], vss_y - 1000, trunks["VSS"] + TRUNK / 2, vss_y + 1000)
+    rf_head, vb2f_head, _ = resistor(canvas, trunks["vb2f"] + RESISTOR_HEAD / 2, -2000, RF_LENGTH, count=14)
+    x, y = head_contact(canvas, rf_head)
+    router.via("rf", x, y)
+    router.land("rf", y)
+    x, y = head_contact(canvas, vb2f_head)
+    stack(canvas, x, y, 4)
+    router.extend("vb2f", y)
+    canvas.box("met4", cf[2] - 1000, y - 200, x + 200, y + 200)
 
-    # join v1 from the stage 4 gate level to RD1
-    x, y = head_contact(canvas, rd1_v1)
-    v1_y = stage_n.gate_levels["v1"]
-    router.reach("v1", core + 1000, v1_y)
-    via1(canvas, core + 1000, v1_y)
-    canvas.box("met1", core + 855, y - 145, core + 1145, v1_y)
-    canvas.box("met1", core + 855, y - 145, x, y + 145)
+    # bring the stage nodes out on met3 lines beside the core, for the RD-CD networks and RG
+    v2_y = snap((buffers[1].y0 + buffers[1].y1) / 2)
+    router.land("v2", v2_y)
+    lines = {}
+    for index, (net, y) in enumerate((("v3", stage_n.levels["v3"]), ("v4", stage_n.levels["v4"]),
+                                       ("v2", v2_y), ("v1", stage_n.gate_levels["v1"]),
+                                       ("d1", stage_n.levels["d1"]))):
+        x = core + 800 + index * TRUNK_PITCH
+        router.reach(net, x, y)
+        via2(canvas, x, y)
+        lines[net] = [x, y, y]
 
-    # join RD1 to CD1's top plate and RD2 to CD2's
-    for head, plate in ((rd1_x1, cd1), (rd2_x2, cd2)):
+    def line_landing(net, x, y):
+        line = lines[net]
+        via2(canvas, line[0], y)
+        bus(canvas, y, line[0], x)
+        line[1:] = [min(line[1], y), max(line[2], y)]
+
+    def head_landing(net, head):
+        x, y = head_contact(canvas, head)
+        via1(canvas, x, y)
+        line_landing(net, x, y)
+
+    def plate_landing(net, plate, depth):
+        x = plate[0] + 1500
+        canvas.box("met3", x - 200, plate[1] - depth - 200, x + 200, plate[1])
+        via2(canvas, x, plate[1] - depth)
+        line_landing(net, x, plate[1] - depth)
+
+    def top_plate(head, plate):
         x, y = head_contact(canvas, head)
         stack(canvas, x, y, 4)
         landing = min(max(x, plate[0] + 1000), plate[2] - 1000)
         canvas.box("met4", min(x, landing) - 200, y - 200, max(x, landing) + 200, y + 200)
         canvas.box("met4", landing - 200, plate[3] - 1000, landing + 200, y + 200)
 
-    # join v2 to RD2 and CD1's bottom plate, below the stage 4 gate bars
-    v2_y = snap((stage_n.levels["OUT"] + stage_n.top) / 2)
-    router.extend("v2", v2_y)
-    router.land("v2", v2_y)
-    # The riser runs up beside both serpentines, not over RD1's heads, so it stays off x1
-    # whatever the lengths of RD1 and RD2.
-    x, y = head_contact(canvas, rd2_v2)
-    riser = max(rd1_box[2], rd2_box[2]) + 500
-    canvas.box("met1", x - 145, y - 145, riser + 145, y + 145)
-    router.via("v2", riser, v2_y)
-    canvas.box("met1", riser - 145, y - 145, riser + 145, v2_y)
-    tab = cd1[0] + 1500
-    canvas.box("met3", tab - 200, cd1[3], tab + 200, v2_y + 200)
-    via2(canvas, tab, v2_y)
-    router.reach("v2", tab, v2_y)
-
-    # join v3 to CD2's bottom plate under the core
-    v3_y = -1500
-    router.extend("v3", v3_y)
-    router.land("v3", v3_y)
-    canvas.box("met3", core + 800, v3_y - 200, cd2[0], v3_y + 200)
-    via2(canvas, core + 1000, v3_y)
-    router.reach("v3", core + 1000, v3_y)
+    # place RG and RD1 under the right Cc/2, CD1 at the far end below them, RD2a and RD2b side by side beside it
+    column = core + 5500 + 200 + RESISTOR_HEAD
+    rg_v1, rg_d1, rg_box = resistor(canvas, column, out_y - 300 - 2500, RG_LENGTH)
+    head_landing("v1", rg_v1)
+    head_landing("d1", rg_d1)
+    rd1_v1, rd1_x1, rd1_box = resistor(canvas, column, rg_box[1] - 1700, RD1_LENGTH)
+    head_landing("v1", rd1_v1)
+    cd1 = mim(canvas, right_cc[2] - nm(CD1_SIDE), rd1_box[1] - 2000 - nm(CD1_SIDE), nm(CD1_SIDE))
+    top_plate(rd1_x1, cd1)
+    plate_landing("v2", cd1, 1200)
+    # RD2 bars stay within 24 um, so that both halves fit beside CD1 at any length.
+    x = column
+    for node, depth in (("v3", 1200), ("v4", 2400)):
+        rd2_v2, rd2_x2, rd2_box = resistor(canvas, x, rd1_box[1] - 1700, RD2_LENGTH, count=math.ceil(RD2_LENGTH / 24))
+        head_landing("v2", rd2_v2)
+        cd2 = mim(canvas, rd2_box[2] - 1200 - nm(CD2_SIDE), rd2_box[1] - 2000 - nm(CD2_SIDE), nm(CD2_SIDE))
+        top_plate(rd2_x2, cd2)
+        plate_landing(node, cd2, depth)
+        x = rd2_box[2] + 1000 + 200 + RESISTOR_HEAD
+    for x, y1, y2 in lines.values():
+        trunk(canvas, x, y1 - TRUNK / 2, y2 + TRUNK / 2)
 
     router.finish()
 
     # pin the ports at the cell's top and bottom edges and label the nets that the benches probe
     box = canvas.cell.bbox()
-    for net in ("VB1", "VB2", "VDD", "INP", "INN", "VB4"):
+    for net in ("VB1", "VDD", "INP", "INN", "VB4"):
         x = trunks[net]
         trunk(canvas, x, min(router.landings[net]), box.top)
         canvas.pin("met3", net, x - TRUNK / 2, box.top - 2 * TRUNK, x + TRUNK / 2, box.top)
-    for net in ("VSS", "EN_OTA", "EN_OUT", "VB3", "OUT"):
+    for net in ("VSS", "EN_OTA", "EN_OUT", "VB3", "OUT", "VB2"):
         x = trunks[net]
         trunk(canvas, x, box.bottom, max(router.landings[net]))
         canvas.pin("met3", net, x - TRUNK / 2, box.bottom, x + TRUNK / 2, box.bottom + 2 * TRUNK)
-    for net, row in (("v1", stage_n), ("v2", mirror), ("v3", mirror), ("d1", stage_p)):
+    for net, row in (("v1", stage_n), ("v2", mirror), ("v3", stage_n), ("v4", stage_n), ("d1", stage_n)):
         canvas.label("met2", net, trunks[net], row.levels[net])
     return canvas, core, top
 

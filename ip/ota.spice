@@ -58,15 +58,14 @@ xrg  v1 d1 VSS sky130_fd_pr__res_high_po w=0.35 l=1005
 
 * cascode gate filter for the PMOS current buffers
 * The buffers' gate must stay still against VSS, because Cc/2 turns any movement of f2 into current
-* into v1. 1 Mohm and 15 pF put the corner near 10 kHz. The bypass charges the filter from VB2 while
-* the output stage is still off, and the clamp keeps it discharged in power-down, so that no wake-up
-* waits on the 15 us time constant.
+* into v1. 1 Mohm and 15 pF put the corner near 10 kHz. The bypass holds the filter on VB2 whenever
+* the output stage is off, power-down included, so that no wake-up waits on the 15 us time constant.
+* The filter follows VB2 down during the bias step. Clamped to VSS in power-down instead, it drew
+* 5.5 pC from VB2 as EN_OTA rose and stalled the wake clock.
 xsf  VB2 EN_OTA rf VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrf  rf vb2f VSS sky130_fd_pr__res_high_po w=0.35 l=1077
 xcf  vb2f VSS sky130_fd_pr__cap_mim_m3_1 w=87 l=87
-xbp1 VB2 EN_OTA bp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbp2 bp en_outb vb2f VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkf  vb2f en_otab VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp  VB2 en_outb vb2f VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hybrid cascode compensation: Cc/2 = 20 pF from OUT into each current buffer, bottom plate on OUT
 * Cc = 40 pF with gm1 near 70 uS. At ss with res and cap low, gm1 grows as the bias resistor
@@ -113,6 +112,10 @@ xmr17 rb rb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.5 ad=0.46 as=0.46 pd=3
 xmran vabn vabn rb VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmbn vabn VB1 sbn VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsbn sbn en_otab VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pair's gates are clamped in power-down as well. Left to the leakage of their stacks, vabp rose
+* slowly, and MAP carried 2.7 uA from v3's clamp to v4's for microseconds after power-down at tt.
+xkap vabp EN_OTA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkan vabn en_otab VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output held off balance: while EN_OUT is low, v1 sits at d1, its balance level, so stages 2
 * and 3 wait near their operating point and the output slews under the Miller loop when enabled

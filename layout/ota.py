@@ -472,13 +472,11 @@ def build():
 
     # place the enable nfets, clamps, filter switches and the class-AB bias sink
     small_n = Row(canvas, router, "nfet", 0, core, 0,
-                  ["VSS", "en_otab", "en_outb", "v1", "d1", "v4", "vb2f", "s11", "VB2", "rf", "bp", "sbp", "vabp"],
+                  ["VSS", "en_otab", "en_outb", "v1", "d1", "v4", "vb2f", "s11", "VB2", "rf", "sbp", "vabp", "vabn"],
                   ["EN_OTA", "EN_OUT", "en_otab", "en_outb", "VB4"], place="below", height=nm(4))
     islands(small_n, margin + nm(4), [
         (nm(1), nm(0.15), ["rf", "VB2"], "EN_OTA"),             # xsf
-        (nm(2), nm(0.15), ["VB2", "bp"], "EN_OTA"),             # xbp1
-        (nm(2), nm(0.15), ["bp", "vb2f"], "en_outb"),           # xbp2
-        (nm(1), nm(0.15), ["vb2f", "VSS"], "en_otab"),          # xkf
+        (nm(2), nm(0.15), ["VB2", "vb2f"], "en_outb"),          # xbp
     ])
     islands(small_n, axis - nm(2), [
         (nm(1), nm(0.15), ["VSS", "d1"], "en_otab"),            # xkd1
@@ -489,6 +487,7 @@ def build():
         (nm(0.5), nm(0.15), ["VSS", "en_otab"], "EN_OTA"),      # xien_n
         (nm(0.5), nm(0.15), ["VSS", "en_outb"], "EN_OUT"),      # xiout_n
         (nm(1), nm(0.15), ["VSS", "v4"], "en_otab"),            # xkv4
+        (nm(1), nm(0.15), ["VSS", "vabn"], "en_otab"),          # xkan
         (nm(2), nm(0.15), ["VSS", "s11"], "EN_OTA"),            # xs11
         (nm(1), nm(0.15), ["VSS", "sbp"], "EN_OTA"),            # xsbp
         (nm(4), nm(2), ["sbp", "vabp"], "VB4"),                 # MBP
@@ -540,7 +539,7 @@ def build():
     # place the source switches, enable pfets, clamps and the class-AB bias source in the n-well
     well_bottom = mirror.y1 + 800
     small_p = Row(canvas, router, "pfet", 0, core, well_bottom,
-                  ["VDD", "s3", "s4", "s12", "en_otab", "en_outb", "v2", "v3", "d1", "v1", "sbn", "vabn"],
+                  ["VDD", "s3", "s4", "s12", "en_otab", "en_outb", "v2", "v3", "d1", "v1", "sbn", "vabn", "vabp"],
                   ["en_otab", "EN_OTA", "EN_OUT", "VB1"], place="below", height=nm(5))
     islands(small_p, axis - nm(26), [
         (nm(5), nm(0.15), ["VDD", "s3", "VDD"], "en_otab"),     # xs3
@@ -554,6 +553,7 @@ def build():
         (nm(1), nm(0.15), ["VDD", "en_otab"], "EN_OTA"),        # xien_p
         (nm(1), nm(0.15), ["VDD", "v2"], "EN_OTA"),             # xkv2
         (nm(1), nm(0.15), ["VDD", "v3"], "EN_OTA"),             # xkv3
+        (nm(1), nm(0.15), ["VDD", "vabp"], "EN_OTA"),           # xkap
         (nm(1), nm(0.15), ["VDD", "en_outb"], "EN_OUT"),        # xiout_p
         (nm(1), nm(0.15), ["VDD", "sbn"], "en_otab"),           # xsbn
         (nm(4), nm(2), ["vabn", "sbn", "vabn"], "VB1"),         # MBN
@@ -668,7 +668,7 @@ def build():
         "en_otab": [small_p, small_n], "en_outb": [stage_p, small_p, small_n],
         "EN_OUT": [small_p, stage_n, small_n], "EN_OTA": [small_p, small_n], "VB3": [stage_n],
         "VB4": [small_n], "VB2": [small_n], "rf": [small_n],
-        "vabp": [stage_p, small_n], "vabn": [small_p, stage_n], "ra": [stage_p], "rb": [stage_n],
+        "vabp": [stage_p, small_p, small_n], "vabn": [small_p, stage_n, small_n], "ra": [stage_p], "rb": [stage_n],
     }
     for net, span in spans.items():
         for row in span:

@@ -27,15 +27,16 @@ resr vref load {esr}
 cload load 0 {cload}
 .ic v(load)=0.8 v(vref)=0.8 v(xdut.xana.vhold)=0
 
-* Gear integration and a 2 ns step limit: with the trapezoidal rule, or with steps of 20 ns,
-* the flip-flops of the transistor-level sequencer changed state away from clock edges
+* Gear integration and a 1 ns step limit: with the trapezoidal rule, or with steps of 20 ns, the
+* flip-flops of the transistor-level sequencer changed state away from clock edges, and with steps
+* of 2 ns they still left their sequence during the buffer's output step
 .option method=gear
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(vref) i(vdd)
-tran 2n 55u 0 2n
+tran 1n 55u 0 1n
 wrdata rewake.dat v(pd) v(vref) i(vdd)
 .endc
 .end

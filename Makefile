@@ -171,7 +171,7 @@ layout-plot: layout
 	@$(PYTHON_EXE) doc/plots/layout_plot.py $(BUILD)/layout/ota.gds $(BUILD)/ota_layout.png
 
 # Corner crossings outside CI
-# Each bench runs once at each crossing through signoff sim, two simulations at a time.
+# Each bench runs once at each crossing through signoff sim, four simulations at a time.
 crossings: all
 	@mkdir -p $(BUILD)
 	@$(PYTHON) crossings/crossings.py crossings/tough_hold_crossings.toml | tee $(BUILD)/crossings.log

@@ -10,9 +10,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 OUT = Path("build/crossings")
-PARALLEL = 2
+PARALLEL = 4
 
-BLOCKS = ["startup", "loop", "sampler_step", "wake_osc_clock", "wake"]
+BLOCKS = ["startup", "loop", "step", "load_step", "psrr", "sampler_step", "wake_osc_clock", "wake"]
 CROSSINGS = [
     ("slow and hot", ["slow_hot"], BLOCKS),
     ("fast and hot at low supply", ["fast_hot_low_vdd"], BLOCKS),
@@ -146,7 +146,7 @@ def main():
     jobs.sort(key=lambda job: job[1] != "wake")
     print(f"crossings: {len(jobs)} runs of {config}, {PARALLEL} at a time", flush=True)
 
-    # Run them two at a time
+    # Run them four at a time
     start = time.monotonic()
     with ThreadPoolExecutor(PARALLEL) as pool:
         futures = {job: pool.submit(simulate, config, *job) for job in jobs}

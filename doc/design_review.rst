@@ -5,8 +5,10 @@ The plan was reviewed before design work started. The reviewers had only the
 requirements and the plan, and reported faults that they could show with a
 failing case. A second reading of the plan and the specification added cases
 S1 to S5. The first transistor-level cut was reviewed next (C1 to C6), and
-then the plan of the drawn OTA core (D1 to D4). Each row below names the test
-or run that covers the fix, or the part that it waits for. Bench and row names
+then the plan of the drawn OTA core (D1 to D4). The landed specification was
+reviewed with cases that no row held (E1 to E4), and the plan beyond the
+specification was reviewed before the work on it (G1 to G5). Each row below
+names the test or run that covers the fix, or the part that it waits for. Bench and row names
 are those of ``signoff/tough_hold.toml``, except where ``signoff/ota.toml`` is
 named.
 
@@ -297,3 +299,114 @@ Findings of the review of the drawn core's plan
      - ``model`` bench, rows ``model_refresh_step`` and ``model_vref_error``
        (at most 0.1 mV each; 0.016 mV and 0.0015 mV at worst); the buffer's
        slew is fitted from ``benches/blocks/ota_slew.spice``
+
+Findings of the review of the landed specification
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A DC load on VREF made the buffer ring or oscillate: 70 uA drawn at tt
+       oscillated at 8.3 MHz on 4.7 nF, and 100 uA returned found no
+       operating point at tt and slow, because M16 shares v1 with M11 and
+       could not sink beyond its quiescent current.
+     - high
+     - A floating class-AB pair drives a new lvt sink M17 beyond its
+       quiescent point; RD2-CD2 is split onto both output gates; the current
+       buffers carry 1.5 times their current. The inner loop's damping at
+       100 uA of load is 0.15 or more at every corner (design notes,
+       Reference driver).
+     - ``loop`` and ``step`` benches with ``iload`` at -100 and +100 uA, rows
+       ``loaded_phase_margin``, ``loaded_gain_margin``,
+       ``loaded_unity_gain_frequency``, ``loaded_step_ripple`` and
+       ``loaded_step_overshoot``; ``load_step`` bench, rows
+       ``load_step_peak``, ``load_step_recovery`` and ``load_step_ripple``;
+       the planted fault ``class_ab_bias_quarter``, caught by
+       ``loaded_phase_margin``
+   * - E2
+     - Supply rejection was 14 dB at 100 kHz, 6 dB at 1 MHz and -8.9 dB near
+       7 MHz on 4.7 nF, and a 100 mV supply step moved VREF by 60 mV.
+     - high
+     - The per-node AC of the supply path found the injection at f2, whose
+       gate and well followed VDD and whose Cc/2 turned the ripple into
+       current into v1. The PMOS buffers now sit in wells tied to their
+       sources, and their gate is VB2 through a 1 Mohm, 15 pF filter.
+     - ``psrr`` and ``supply_step`` benches at every corner, rows
+       ``psrr_100k``, ``psrr_1m``, ``psrr_least`` and ``supply_step_peak``;
+       the per-node table in the design notes
+   * - E3
+     - With 30 mismatch samples at slow the UGF spread from 144.9 to
+       189.2 kHz, and 3 samples were under 150 kHz.
+     - medium
+     - The whole mirror chain is sized for matching (G1), and the tail
+       current rose so that the UGF at slow is 194 kHz.
+     - ``loop`` bench with 30 samples at each corner, row ``ugf_mismatch``
+       (three sigma below the mean)
+   * - E4
+     - Seven decks included the kit's standard cells by an absolute path.
+     - low
+     - signoff supplies the cells to its decks; the model bench and
+       ``cosim-check`` include them from ``PDK_ROOT``.
+     - ``make cosim-check``, the ``wake`` bench and the ``model`` bench with
+       ``PDK_ROOT`` set to a link of another name to the kit, 2026-12-24:
+       every run deck took the kit's files through the link, and no file of
+       the project names the kit's path but as the default of ``PDK_ROOT``
+
+Findings of the review of the plan beyond the specification
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The tail current passes four mirror ratios of 8 to 16 um2 devices, so
+       a perfect tail mirror alone would still leave the UGF's sigma near
+       10 kHz at slow, and narrow drawn fingers add to it.
+     - high
+     - The beta multiplier, the bias generator's mirrors and the tail are
+       sized together and written as the fingers that the layout will draw:
+       the tail current's sigma fell from 7.6 % to 2.0 % at slow.
+     - row ``ugf_mismatch`` in ``signoff/tough_hold.toml`` (the UGF's sigma
+       is 1.7 % at slow in run E2); the same row in
+       ``signoff/bias_gen.toml`` waits for the drawn bias generator
+   * - G2
+     - Returning 100 uA with the first class-AB stage needed about 120 uA of
+       quiescent output current at slow, about 260 uA a buffer at tt.
+     - high
+     - The sinking comes from the floating class-AB control: M17 idles at
+       44 uA at tt and carries 119 uA with 100 uA returned.
+     - row ``buffer_current`` (at most 270 uA at tt, the ``loop`` bench's
+       supply current of the buffer alone): 196 uA in run E2
+   * - G3
+     - Two channels on one VHOLD shift a shared hold capacitor by 1.3 to 9 mV
+       when one channel powers down or wakes.
+     - high
+     - Each channel gets its own sampler and hold capacitor.
+     - waits for the second channel's configuration
+   * - G4
+     - A trim searched at each corner hides the drift of a constant-gm DAC.
+     - medium
+     - The search runs at 27 C and 1.8 V, and the code is measured at each
+       corner.
+     - waits for the trim command bench
+   * - G5
+     - ``beta_ref_startup`` and ``bias_gen_ugf`` cannot see what their
+       blocks' drawing adds.
+     - medium
+     - Rows of the project's own on the reference's restart and on the bias
+       lines' settling and the UGF under mismatch.
+     - waits for the drawn reference and bias generator
+

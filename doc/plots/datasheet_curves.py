@@ -22,12 +22,16 @@ LOADS_ESR = ["--at", "esr=5m"]
 # bench, extra arguments, whether missed rows may end the run non-zero
 RUNS = [
     # The sweep runs the loop bench's rows at every load, and they miss 50 deg above about 160 nF.
-    ("loop", ["--at", "cload=" + ",".join(LOADS), *LOADS_ESR], True),
+    # The curves are drawn with no load current; the rows with 100 uA drawn or returned have their
+    # own loads, which --at replaces here. The mismatch samples of ugf_mismatch are left out, or
+    # they would run at every load of the sweep.
+    ("loop", ["--at", "cload=" + ",".join(LOADS), *LOADS_ESR, "--at", "iload=0", "--samples", "0"], True),
     ("wake", LOADS_ESR, False),
     ("offset", [], False),
     ("noise", ["--at", "cload=4.7n,100n", *LOADS_ESR], False),
     ("psrr", ["--at", "cload=4.7n,100n", *LOADS_ESR], False),
     ("supply_step", ["--at", "cload=4.7n,100n", *LOADS_ESR], False),
+    ("load_step", ["--at", "cload=4.7n,100n", *LOADS_ESR], False),
 ]
 
 # script, bench whose runs it reads, picture
@@ -39,6 +43,7 @@ PLOTS = [
     ("noise_plot.py", "noise", "noise.png"),
     ("psrr_plot.py", "psrr", "psrr.png"),
     ("supply_step_plot.py", "supply_step", "supply_step.png"),
+    ("load_step_plot.py", "load_step", "load_step.png"),
 ]
 
 

@@ -23,12 +23,16 @@ def main(spec, target):
     print("margin_load_plot: corner, phase margin (deg) at " + ", ".join(LOADS))
     for corner in CORNERS:
         margins = np.array([printed(pick(runs, corner, cload=load, esr=5e-3).folder, "pm_deg") for load in loads])
-        stable = largest_load(loads, margins, 0.0)
         kept = largest_load(loads, margins, LIMIT_DEG)
+        # A margin above zero at every load of the sweep bounds the stable range only from below.
+        if margins.min() > 0.0:
+            stable = f"stable beyond {loads[-1] * 1e9:.0f} nF, the sweep's end"
+        else:
+            stable = f"stable up to {largest_load(loads, margins, 0.0) * 1e9:.0f} nF"
         print(f"margin_load_plot: {corner}, " + ", ".join(f"{margin:.1f}" for margin in margins))
-        print(f"margin_load_plot: {corner}, {LIMIT_DEG:g} deg kept up to {kept * 1e9:.0f} nF, stable up to {stable * 1e9:.0f} nF")
+        print(f"margin_load_plot: {corner}, {LIMIT_DEG:g} deg kept up to {kept * 1e9:.0f} nF, {stable}")
         axis.semilogx(loads, margins, "o-", markersize=3, color=CORNER_COLOURS[corner],
-                      label=f"{corner}: 50 deg to {kept * 1e9:.0f} nF, stable to {stable * 1e9:.0f} nF")
+                      label=f"{corner}: 50 deg to {kept * 1e9:.0f} nF, {stable}")
 
     axis.axhline(LIMIT_DEG, color="grey", linestyle="--", linewidth=0.8)
     axis.axhline(0, color="grey", linewidth=0.8)

@@ -3,187 +3,232 @@ Design notes
 
 These notes keep what the transistor-level design of tough-hold met on the
 way: each design failure with its cause and fix, the figure of every row from
-the schematic and from the extracted OTA, the drawn core, the corner
-crossings, the sequencer's constraints, and what each bench costs. No figure here comes from a model; the
-real-number model is not built yet.
+the schematic and from the extracted OTA, the drawn core, the reference
+driver, the corner crossings, the sequencer's constraints, the real-number
+model and what each bench costs.
 
-The figures come from these runs, all of 2026-12-24 on the design of commit
-7cb05b8 (Cc/2 = 20 pF, RD2 = 150 kohm):
+The figures of the present design come from these runs, all of 2026-12-24.
+The circuits are those of commit b6163ca and have not changed since.
 
-* Run S: ``signoff sim signoff/tough_hold.toml loop offset wake pd startup
-  step rewake seq --schematic -j 7``, every block from its schematic.
-* Run E: ``signoff run signoff/tough_hold.toml``, with the OTA extracted from
-  ``build/layout/ota.gds`` (wiring capacitance only) and the other blocks
-  (``beta_ref``, ``bias_gen``, ``wake_osc``, ``sampler`` and the standard
-  cells of the sequencer) from their SPICE, as the run's notes list them.
-  signoff words every figure of this configuration as "on the schematic";
-  its notes are what tell which cells were extracted.
-* Run A: ``signoff run signoff/ota.toml``, the drawn core alone.
-* Run X: ``make crossings``, with the OTA extracted as in run E.
+* Run S2: ``signoff sim signoff/tough_hold.toml loop offset wake pd startup
+  step rewake load_step psrr supply_step --schematic -j 4`` on commit
+  c26f987, every block from its schematic (9 min 22 s of wall time, 2145 s
+  of CPU).
+* Run E2: ``signoff run signoff/tough_hold.toml`` on commit d1a8748, with the
+  OTA extracted from ``build/layout/ota.gds`` (wiring capacitance only) and
+  the other blocks (``beta_ref``, ``bias_gen``, ``wake_osc``, ``sampler`` and
+  the standard cells of the sequencer) from their SPICE, as the run's notes
+  list them. signoff words every figure of this configuration as "on the
+  schematic"; its notes are what tell which cells were extracted. The step
+  rows were split into unloaded and loaded rows after this run, on the same
+  runs.
+* Run A2: ``signoff run signoff/ota.toml``, the drawn core alone, on commit
+  b6163ca.
+* Run X2: ``make crossings``, with the OTA extracted as in run E2.
+* Run B: the rows of the reference driver on the first design (commit
+  fb8e8e6 with the present benches and rows), ``signoff sim
+  signoff/tough_hold.toml loop step load_step psrr supply_step --samples 0``,
+  OTA extracted.
+
+Sections further down that describe the first design keep the runs that they
+name (S, E, A and X, on commit 7cb05b8).
 
 Schematic and extracted figures
 -------------------------------
 
 Each figure is the worst over the corners tt, slow and fast and over the
 loads of the row. The corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, -40 C,
-res and cap high) and fast (ff, 1.98 V, 105 C, res and cap low).
+res and cap high) and fast (ff, 1.98 V, 105 C, res and cap low). The rows
+marked "own" are the project's own.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Schematic, run S
-     - Extracted OTA, run E
+     - Schematic, run S2
+     - Extracted OTA, run E2
    * - ``phase_margin``
      - at least 50 deg
-     - 65.4 deg, fast, 100 nF
-     - 66.5 deg, fast, 100 nF
+     - 59.6 deg, fast, 100 nF
+     - 61.6 deg, fast, 100 nF
    * - ``gain_margin``
      - at least 6 dB
-     - 17.3 dB, fast, 100 nF
-     - 17.7 dB, fast, 100 nF
+     - 11.1 dB, fast, 100 nF
+     - 11.5 dB, fast, 100 nF
    * - ``dc_gain``
      - at least 100 dB
-     - 190.0 dB, fast
-     - 189.9 dB, fast
+     - 145.4 dB, fast
+     - 145.1 dB, fast
    * - ``unity_gain_frequency``
      - at least 150 kHz
-     - 170.7 kHz, slow
-     - 165.6 kHz, slow
+     - 199.2 kHz, slow
+     - 193.4 kHz, slow
    * - ``phase_margin_1u`` (stretch)
      - at least 45 deg
-     - -4.5 deg, fast, missed
-     - -1.6 deg, fast, missed
-   * - ``ota_phase_margin`` (``signoff/ota.toml``)
-     - at least 50 deg
-     - (extracted only)
-     - 66.5 deg, fast, 100 nF, run A
+     - 8.5 deg, fast, missed
+     - 9.6 deg, fast, missed
    * - ``wake_settle``
      - at most 20 us
-     - 10.19 us, slow
-     - 10.24 us, slow
+     - 10.88 us, slow
+     - 11.09 us, slow
    * - ``vref_error_tt``
      - at most 2 mV
-     - 0.047 mV, tt
-     - 0.047 mV, tt
+     - 0.045 mV
+     - 0.006 mV
    * - ``vref_error``
      - at most 2 mV
-     - 0.053 mV, slow
-     - 0.053 mV, slow
+     - 0.141 mV, fast
+     - 0.113 mV, fast
    * - ``active_current``
      - at most 600 uA
-     - 185.6 uA, tt
-     - 187.9 uA, tt
+     - 233.8 uA, tt
+     - 239.8 uA, tt
    * - ``offset_sigma``
      - at most 2.5 mV
-     - 1.31 mV, slow
-     - 2.01 mV, slow
+     - 2.23 mV, slow
+     - 1.54 mV, slow
    * - ``pd_current_tt``
      - at most 0.5 uA
-     - 0.0013 uA
-     - 0.0013 uA
+     - 0.0017 uA
+     - 0.0017 uA
    * - ``pd_current_fast``
      - at most 5 uA
-     - 0.176 uA
-     - 0.175 uA
+     - 0.440 uA
+     - 0.440 uA
    * - ``pd_droop`` (stretch)
      - at most 2 mV/ms
-     - 0.040 mV/ms, fast
-     - 0.029 mV/ms, fast
+     - 0.057 mV/ms, fast
+     - 0.058 mV/ms, fast
    * - ``bias_startup``
      - at most 20 us
      - 0 us
      - 0 us
-   * - ``sequencer_bench``, ``sequencer_reset``
-     - 0
-     - 0 and 0 (RTL and gate netlist, one corner)
-     - (no analog block)
-   * - ``refresh_step``
+   * - ``refresh_step`` (own)
      - at most 0.5 mV
-     - 0.138 mV, fast
-     - 0.153 mV, fast
-   * - ``refresh_follow``
+     - 0.188 mV, fast
+     - 0.185 mV, fast
+   * - ``refresh_follow`` (own)
      - at least 1.9 us
      - 2.008 us, slow
      - 2.008 us, slow
-   * - ``top_settle``
+   * - ``top_settle`` (own)
      - at most 20 us
-     - 12.86 us, slow
-     - 13.10 us, slow
-   * - ``rewake_settle``
+     - 10.93 us, slow
+     - 11.36 us, slow
+   * - ``rewake_settle`` (own)
      - at most 20 us
-     - 15.23 us, tt
-     - 11.87 us, slow
-   * - ``rewake_pd_current_tt``
-     - at most 0.5 uA
-     - 0.0040 uA
-     - 0.0052 uA
-   * - ``rewake_pd_current_fast``
-     - at most 5 uA
-     - 0.177 uA
-     - 0.177 uA
-   * - ``step_ripple`` (own row)
+     - 11.15 us, slow
+     - 11.24 us, slow
+   * - ``rewake_pd_current_tt`` and ``_fast`` (own)
+     - 0.5 uA at tt, 5 uA at fast
+     - 0.096 and 0.541 uA
+     - 0.101 and 0.546 uA
+   * - ``step_ripple`` and ``loaded_step_ripple`` (own)
      - at most 0.05 mV
-     - 0.00007 mV, slow, 100 nF
-     - 0.00008 mV, slow, 100 nF
-   * - ``step_overshoot`` (own row)
+     - 0.000002 mV, slow, 100 nF
+     - 0.000004 mV, slow, 100 nF
+   * - ``step_overshoot`` and ``loaded_step_overshoot`` (own)
      - at most 0.18 mV
-     - 0.00001 mV, slow, 100 nF
-     - 0.00002 mV, slow, 100 nF
+     - 0.099 mV, fast, 100 nF, 100 uA returned
+     - 0.082 mV, fast, 100 nF, 100 uA returned
+   * - ``loaded_phase_margin`` (own)
+     - at least 50 deg
+     - 62.1 deg, fast, 100 nF, 100 uA drawn
+     - 64.5 deg, fast, 100 nF, 100 uA drawn
+   * - ``loaded_gain_margin`` (own)
+     - at least 6 dB
+     - 11.2 dB, fast, 100 nF, 100 uA drawn
+     - 11.5 dB, fast, 100 nF, 100 uA drawn
+   * - ``loaded_unity_gain_frequency`` (own)
+     - at least 150 kHz
+     - 198.7 kHz, slow
+     - 192.9 kHz, slow
+   * - ``ugf_mismatch`` (own, 30 samples, mean less three sigma)
+     - at least 150 kHz
+     - 189.6 kHz, slow
+     - 184.1 kHz, slow
+   * - ``buffer_current`` (own)
+     - at most 270 uA
+     - 190.5 uA, tt
+     - 196.5 uA, tt
+   * - ``load_step_peak`` (own)
+     - at most 10 mV
+     - 0.81 mV, slow, 4.7 nF
+     - 0.85 mV, slow, 4.7 nF
+   * - ``load_step_recovery`` (own)
+     - at most 10 us
+     - 0.11 us, slow, 4.7 nF
+     - 0.11 us, slow, 4.7 nF
+   * - ``load_step_ripple`` (own)
+     - at most 0.05 mV
+     - 0.000001 mV
+     - 0.000001 mV
+   * - ``psrr_100k`` (own)
+     - at least 30 dB
+     - 36.4 dB, tt, 100 nF
+     - 36.7 dB, tt, 100 nF
+   * - ``psrr_1m`` (own)
+     - at least 30 dB
+     - 37.5 dB, slow, 4.7 nF
+     - 36.4 dB, slow, 4.7 nF
+   * - ``psrr_least`` (own, 1 kHz to 100 MHz)
+     - at least 20 dB
+     - 33.3 dB, slow, 100 nF
+     - 32.0 dB, slow, 100 nF
+   * - ``supply_step_peak`` (own)
+     - at most 10 mV
+     - 1.49 mV, tt, 100 nF
+     - 1.48 mV, tt, 100 nF
    * - ``model_wake``
      - at most 15 %
      - (the model bench runs the extracted OTA)
-     - 5.61 %, slow (see Real-number model)
-   * - ``model_refresh_step`` and ``model_vref_error`` (own rows)
+     - 1.69 %, fast
+   * - ``model_refresh_step`` and ``model_vref_error`` (own)
      - at most 0.1 mV
      -
-     - 0.016 mV, tt, and 0.0015 mV, fast
-   * - ``model_refresh_band`` (own row)
+     - 0.023 mV, tt, and 0.0014 mV, fast
+   * - ``model_refresh_band`` (own)
      - at most 0.5 mV
      -
-     - 0.149 mV, fast (model)
-   * - ``flow_violations`` and the four slack rows
+     - 0.194 mV, fast (model)
+   * - ``sequencer_bench``, ``sequencer_reset``, ``flow_violations`` and the
+       four slack rows
      - 0, and at least 0 ns
-     - (routed sequencer, see Sequencer constraints)
-     - (routed sequencer, see Sequencer constraints)
+     - (logic, see Sequencer constraints)
+     - 0, 0, 0, and 24.649, 0.900, 26.277 and 0.228 ns
 
-Against the design before the change of Cc/2 and RD2 (Cc/2 = 16 pF, RD2 =
-200 kohm), whose schematic with estimated wire loads gave 56.7 deg and
-19.0 dB at fast and 100 nF in the CI run of 2026-12-23, the extraction of that
-drawn core gave 57.7 deg (fast, 100 nF) and 15.7 dB (fast, 4.7 nF) with the
-loop bench (a hand run of ``signoff sim signoff/tough_hold.toml loop``). The
-wiring adds 4.1 pF in all, mostly on nodes that the compensation already
-loads, and the phase margin did not fall; the gain margin at 4.7 nF fell by
-3.3 dB. The change of Cc/2 and RD2 came from the crossings (see below).
+The offset sigma reads 2.23 mV on the schematic and 1.54 mV on the extraction
+with the same seed. Thirty samples leave a wide spread on a sigma: two other
+seeds on the schematic at slow gave 1.78 and 1.97 mV (``signoff sim ...
+offset --schematic --corner slow --seed 2`` and ``3``). The row on the
+extraction keeps 0.96 mV in hand. The offset bench's systematic offset, from
+the model bench's fit on the extraction, is 0.052 mV at tt, -0.039 mV at slow
+and 0.156 mV at fast, against the 0.5 mV budget.
 
-The offset sigma rose from 1.31 to 2.01 mV at slow in the extraction. The
-drawn pair is eight fingers of 5 um a device, where the schematic has one
-40 um device, and the kit's mismatch for a 5 um finger is larger: a hand run
-of the offset bench at tt with only the schematic's pair split into eight
-5 um fingers gave 1.54 mV against 1.21 mV (``signoff sim ... offset
---schematic --corner tt``). The sources and mirror are drawn as fingers too.
-The row keeps 0.49 mV in hand.
+Run E2 took 28 min 46 s of wall time and 4330 s of CPU on 8 cores, 518 s for
+the rows and 1207 s for the faults. The fault ``rd2_at_rd1_length`` then
+reran the step row at all 54 of its loads and load currents with the buffer
+oscillating, at 40 to 70 s a run, so the loaded step cases became rows of
+their own and the fault reruns 18 runs.
 
-The ``rewake_settle`` figures at tt differ between runs S and E (15.2 and
-7.8 us), more than any other row. The second wake-up starts from the state
-that power-down left on the stage nodes; the cause of the spread was not
-traced. Both stay under 20 us, and this row has the smallest margin of the
-settling rows.
-
-The offset bench without mismatch (a hand run of ``benches/offset.spice`` on
-the schematic of 2026-12-23) gave a systematic offset of 2.9 uV at tt, 1.9 uV
-at slow and 6.5 uV at fast. Stage 2's input device is a replica of the stage
-1 mirror at the same current density, so the balance level of the folded
-cascode and the level that stage 2 needs are both one VGS and move together.
+Before the redesign (run B, extracted first OTA), the rows of the reference
+driver read: returning 100 uA found no operating point at tt and slow, so
+``loaded_phase_margin`` had no figure there and read 39.4 deg at fast,
+100 nF; ``loaded_step_ripple`` 2.45 mV at slow, 4.7 nF with 100 uA drawn;
+``load_step_recovery`` 19.9 us and ``load_step_ripple`` 2.46 mV (sustained
+oscillation at 4.7 nF); ``load_step_peak`` 8.53 mV at tt; ``psrr_100k``
+14.0 dB, ``psrr_1m`` 6.0 dB and ``psrr_least`` -8.9 dB at tt;
+``supply_step_peak`` 59.8 mV at fast, 4.7 nF; ``buffer_current`` 144.5 uA;
+and the UGF under mismatch 165.6 kHz with a sigma of 11.7 kHz at slow.
 
 Drawn OTA core
 --------------
 
 ``layout/ota.py`` draws the whole ``ota`` subcircuit from the kit's layers with
 ``klayout.db``; ``make layout`` writes ``build/layout/ota.gds``. The cell is
-399.95 by 138.50 um, 55 395 um2 (run A's ``ota.area_um2``), most of it the two
-Cc/2 plates.
+469.03 by 184.81 um, 86 679 um2 (run A2's ``ota.area_um2``), most of it the two
+Cc/2 plates, the filter capacitor and the resistors.
 
 .. image:: plots/ota_layout.png
 
@@ -191,103 +236,409 @@ Cc/2 plates.
 ``doc/plots/layout_plot.py``.)
 
 Matching as drawn: the lvt input pair in common centroid, eight 5 um fingers a
-device, ABBA over BAAB in two rows on a shared tail, with end dummies; the PMOS
-sources M3 and M4 in ABBA BAAB with end dummies and M12 beside them; the NMOS
-mirror M9 and M10 in ABBA in one island with M14, M11 beside it, end dummies
-on both sides; the current buffers M5 and M6, M7 and M8 in matched pairs; the two Cc/2 mirrored about the pair's
-axis, bottom plates joined below them on OUT; RD1 and RD2 as ``res_high_po``
-serpentines; CD1 and CD2 with their bottom plates on the stage outputs; a
-substrate ring and n-well rings; ports labelled on metal. Every dummy has its
-gate, drain and source on one net behind a diffusion break, so LVS does not
-keep it as a device.
+device, ABBA over BAAB in two rows on a shared tail, with end dummies; the tail
+as one island of nine 5.1 um fingers, three in series of three; the PMOS
+sources M3 and M4 in ABBA BAAB ABBA, twelve 20 um fingers each, with end
+dummies and M12 beside them; the NMOS mirror M9 and M10 in ABBA in one island
+with M14, M11 beside it as one 14.7 um finger, end dummies on both sides; the
+current buffers M5 and M6 side by side, each in an n-well of its own tied to
+its source, and M7 and M8 as a matched pair; each lvt output and class-AB
+device beside its replica in the same orientation (M15 with MR15, MAP with
+MRAP, M17 with MR17, MAN with MRAN); the two Cc/2 mirrored about the pair's
+axis, bottom plates joined below them on OUT; RD1, the two RD2 halves side by
+side, RG and RF as ``res_high_po`` serpentines; CD1 and the two CD2 halves with
+their bottom plates on the stage outputs; CF with its bottom plate on VSS and
+vb2f kept clear of nets that follow VDD; a substrate ring and n-well rings;
+ports labelled on metal, and v1, v2, v3, v4 and d1 labelled for the benches.
+Every dummy has its gate, drain and source on one net behind a diffusion
+break, so LVS does not keep it as a device.
 
-Run A: drc passed with no violation (Magic's full rules and the kit's KLayout
+Run A2: drc passed with no violation (Magic's full rules and the kit's KLayout
 deck; density rules and antenna rules were not run, as its notes say), lvs
-matched 40 devices and 11 ports, pex extracted 4098 fF of wiring
-capacitance and no resistance, and ``ota_phase_margin`` was met at every
-corner. The layout fault ``cc_strap_wrong_net`` (a Cc/2 strap landed on the
-other folding node) was caught by lvs.
+matched 69 devices and 11 ports, pex extracted 5841 fF of wiring capacitance
+and no resistance, and ``ota_phase_margin`` was met at every corner, worst
+61.6 deg at fast, 100 nF. The layout fault ``cc_strap_wrong_net`` was caught
+by lvs. Of the wiring, 1.8 pF lies between VDD and VSS and 1.7 pF is the edge
+of the Cc/2 plates to OUT on f2 and n2; the compensation nodes carry 79 fF
+(v1), 103 fF (v2), 89 fF (v3) and 100 fF (v4) in all.
+
+Reference driver
+----------------
+
+A PHY draws current from its reference and shares its supply, so the buffer
+was redesigned to take a DC load of 100 uA either way, to reject supply
+ripple, and to hold its unity-gain frequency under mismatch. The topology
+stays the specification's (folded cascode with an lvt pair and current
+buffers, Cc/2 into both buffers, three inverting stages, RD-CD around stages
+2 and 3), and these parts changed:
+
+* the output stage is class AB through a floating pair (MAP, MAN) between
+  the gates of M15 and of a new lvt sink M17, biased by translinear stacks
+  from VB4 and VB1; M16 stays as the feedforward from v1;
+* RD2-CD2 is split into two equal halves, one onto each output gate;
+* the PMOS current buffers sit in wells of their own tied to f1 and f2, and
+  their gate is VB2 through a 1 Mohm, 15 pF filter with a bypass;
+* a 1 Mohm resistor from v1 to d1 limits the loop gain to 140 dB;
+* the current buffers carry 1.5 times their first current, and the tail
+  source is nine 5.1/2 fingers that copy the VB4 diode's own array;
+* the reference and the bias generator's mirrors are sized for matching.
+
+The figures of this section come from hand runs on the schematic with the
+scratch decks named in each paragraph (kit models, tt unless stated), and
+from run E2 where a row is named.
+
+Supply path
+~~~~~~~~~~~
+
+An AC source in series with VDD of the ``psrr`` deck, holding, gave the gain
+from VDD to each node. The review saw stage 3 amplify the supply onto M15's
+gate. The node-by-node sweep found where the ripple enters: the gate and the
+well of the PMOS current buffers follow VDD, so f2 carried the whole ripple,
+and Cc/2 from the quiet VREF turned it into a current jw (Cc/2) vdd into v1.
+Above the loop's crossover the Miller loop then moves VREF until
+jw Cc vref cancels it, so VREF carried about half the ripple (Cc/2 over Cc,
+-6 dB) from 300 kHz to 10 MHz, and below the crossover that half divided by
+the loop gain.
+
+.. list-table:: Gain from VDD, dB, tt, 4.7 nF (schematic, first design and this one)
+   :header-rows: 1
+
+   * - Node
+     - 100 kHz, first
+     - 1 MHz, first
+     - 10 MHz, first
+     - 100 kHz, now
+     - 1 MHz, now
+     - 10 MHz, now
+   * - VREF
+     - -14.6
+     - -6.1
+     - -5.5
+     - -36.5
+     - -48.7
+     - -49.8
+   * - f2
+     - -0.2
+     - -0.5
+     - -5.1
+     - -20.2
+     - -36.3
+     - -43.9
+   * - v1 (gate of M16)
+     - -35.4
+     - -2.0
+     - +18.7
+     - -34.4
+     - -23.6
+     - -26.6
+   * - VDD less v2 (M13's gate drive)
+     - -30.6
+     - -6.1
+     - +22.5
+     - -33.9
+     - -36.1
+     - -23.3
+   * - VDD less v3 (M15's gate drive)
+     - -5.2
+     - +23.0
+     - +43.5
+     - -26.9
+     - -21.9
+     - -2.5
+   * - v4 (M17's gate drive)
+     -
+     -
+     -
+     - -22.9
+     - -32.2
+     - -2.0
+
+On 100 nF the first design's M15 gate drive carried +21.8 dB at 100 kHz and
++47.2 dB at 1 MHz, and VREF -14.4 and -8.5 dB; now VREF is at -36.3 and
+-50.7 dB. Two ideal-element trials located the fix: a 1 Mohm, 20 pF filter
+on the buffers' gate alone raised the least rejection from -5.2 to +9.7 dB,
+because the body effect still moved f2 by a fifth of the ripple (gmb/gm),
+and with the bodies on their own sources it reached 36.7 dB. The filter's
+corner sets the rejection at 100 kHz: 1 Mohm with 10 pF left 31.7 dB, with
+15 pF 36 dB. Each output gate now follows its own rail: v3 rides on VDD
+through M15's gate capacitance and CD2a from v2, and v4 stays on VSS, while
+the floating pair holds the currents between them (MAP's gate drive is
+measured from VDD, MAN's from VSS).
+
+Inner Miller loop and the output current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The inner loop runs from VREF through Cc/2, the current buffers, stages 2
+and 3 and the output devices back to VREF. With equations (4) and (5) of
+*Hybrid Cascode Frequency Compensation for Four-Stage OTAs Driving a Wide
+Range of CL* (Section II.B), its pole pair has Q = w0 Cc / (2 gmC), so its
+damping ratio is zeta = gmC / (w0 Cc), with w0 squared proportional to
+gm2 gm3 gm4 / CL. The damping falls as the output devices gain
+transconductance. In the first design M15 ran in weak inversion, where gm
+follows the current: drawing 100 uA took it from 78 to 178 uA at tt and from
+43 to 143 uA at slow, w0 rose by about 1.5, and the 7 to 10 MHz pair lost its
+damping. Returning current found no balanced operating point at all, because
+M16 shares v1 with M11, and v1 is held at the mirror's level by stage 2's
+gain, so M16 stayed at its quiescent current (78 uA at tt, 43 uA at slow).
+
+The damping was measured by a 6 pC current kick into VREF (200 uA for
+30 ns) on the buffer in unity gain with its bias chain, fitting the log
+decrement of the ringing (a hand run of a scratch deck, 4.7 nF, 5 mohm):
+
+.. list-table:: Damping ratio of the inner loop, 4.7 nF
+   :header-rows: 1
+
+   * - Load current
+     - first, tt
+     - first, slow
+     - now, tt
+     - now, slow
+     - now, fast
+   * - 100 uA returned
+     - no operating point
+     - no operating point
+     - 0.21
+     - 0.17
+     - 0.29
+   * - 50 uA returned
+     - 0.15
+     - no operating point
+     - 0.26
+     - 0.28
+     - 0.32
+   * - none
+     - 0.12
+     - 0.12
+     - 0.27
+     - 0.24
+     - 0.36
+   * - 50 uA drawn
+     - 0.07
+     - 0.05
+     - 0.24
+     - 0.17
+     - 0.34
+   * - 100 uA drawn
+     - 0.03
+     - 0.01
+     - 0.22
+     - 0.15
+     - 0.28
+
+Four changes hold it. The current buffers carry 1.5 times their first
+current, so gmC rose to about six times gm1. The floating pair lets M17's
+gate rise beyond its quiescent point without moving v1: returning 100 uA at
+tt, M17 carries 119 uA, M15 62 uA and M16 43 uA; at slow 87, 11 and 24 uA.
+M15 is drawn at 40/0.5 rather than 100/0.5, so it sits nearer moderate
+inversion and its gm grows less with current. And RD2-CD2 is split: with
+a heavy load one output gate moves and the other stays near its floor, so a
+single network on v3 lost the compensation of stage 3 while sinking.
+
+Phase margin at 100 nF and the damping at 4.7 nF pull against each other:
+both move with w0, which scales as the square root of gm4 over CL, so a
+larger output stage or larger RD2 helped the first and hurt the second.
+Sweeps of RD2 (120 to 160 kohm a half), CD2 (0.7 to 1 pF a half), the output
+widths and the buffers' current over the three corners and the crossings
+settled on 120 kohm and 0.88 pF a half.
+
+Tail current under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+gm1 follows the tail current, and the tail current passes four mirror ratios
+from the beta multiplier. A scratch deck with the loop bench's circuit read
+a large copy of the tail source (64 fingers on VB4), with 30 fixed-seed
+samples, and switched the kit's mismatch on one stage at a time.
+
+.. list-table:: Sigma over mean of the tail-copy current, %, 30 samples
+   :header-rows: 1
+
+   * - Stage
+     - tt, first
+     - slow, first
+     - tt, now
+     - slow, now
+   * - MP1, MP2 (beta multiplier mirror)
+     - 3.62
+     - 4.74
+     - 1.08
+     - 1.41
+   * - MP3 (IREF copy)
+     - 1.41
+     - 1.90
+     - 0.27
+     - 0.36
+   * - MN1, MN2 (beta multiplier pair)
+     - 1.93
+     - 2.47
+     - 0.55
+     - 0.70
+   * - RS
+     - 0.74
+     - 0.71
+     - 0.36
+     - 0.35
+   * - IREF diode and its sink
+     - 2.59
+     - 3.44
+     - 0.39
+     - 0.52
+   * - VB1 and VB4 PMOS sources with cascodes
+     - 1.98
+     - 2.69
+     - 0.85
+     - 1.13
+   * - VB4 diode with its cascode
+     - 1.40
+     - 1.88
+     - 0.59
+     - 0.79
+   * - whole chain
+     - 5.70
+     - 7.55
+     - 1.52
+     - 1.96
+
+The devices are drawn as repeated fingers, as the layout will draw them: the
+beta multiplier in 8/8 fingers, the PMOS sources as stacks of 6.2/2 fingers
+and the VB4 diode as three rows of three 4.4/2 fingers in series, because
+single long devices of the same area shifted VB1 by up to 21 mV and VB4 by
+up to 33 mV. The OTA's tail copies the VB4 array at 5.1 um. Gate area in the
+two blocks grew from 235 to 2349 um2. Run E2 gives the loop UGF at 4.7 nF
+over 30 samples on the extracted OTA: 193.8 kHz with a sigma of 3.2 kHz
+(1.7 %) at slow, 265.3 kHz and 1.3 % at tt, 360.8 kHz and 1.1 % at fast, so
+the row ``ugf_mismatch`` reads 184.1 kHz at three sigma against 150 kHz.
+The first design gave 165.6 kHz with a sigma of 11.7 kHz (7.1 %) at slow,
+144.9 to 189.2 kHz.
 
 Corner crossings
 ----------------
 
-``make crossings`` (run X, outside CI) runs each block's shortest bench once
-at each crossing, two simulations at a time, with the OTA extracted. It took
-276 s of wall time and 565 s of CPU for 38 runs, and met every binding row.
-The stretch row ``phase_margin_1u`` was missed at every crossing, as at the
-corners.
+``make crossings`` (run X2, outside CI) runs each block's shortest bench once
+at each crossing, four simulations at a time, with the OTA extracted as in
+run E2 (its decks load the ``ota`` that Magic extracted, though signoff's
+table words the rows "on the schematic"). It took 723 s of wall time and
+2875 s of CPU for 59 runs on commit c26f987. Every binding row was met but
+one, the first edge of the wake clock at slow (below). The stretch row
+``phase_margin_1u`` was missed at every crossing, as at the corners.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Corner
-     - Loop: PM and GM at worst load, UGF at 4.7 nF
+     - Loop: PM, PM with 100 uA either way, least GM, UGF at 4.7 nF
      - Wake: settle, VREF error, refresh step
      - Wake clock period, first edge
      - Sampler injection, droop
-     - Start-up
+     - Load step: peak, recovery
+     - PSRR at 100 kHz, at 1 MHz, least
    * - slow and hot
      - ss, 1.62 V, 105 C, res and cap high
-     - 74.8 deg, 20.0 dB, 171.9 kHz
-     - 9.45 us, 0.084 mV, 0.071 mV
-     - 311.7 ns, 0.98 us
+     - 72.1 deg, 77.5 deg, 14.3 dB, 196.9 kHz
+     - 9.43 us, 0.100 mV, 0.071 mV
+     - 311.8 ns, 2.02 us
      - -0.010 mV, -1.45 mV/ms
-     - 0 us
+     - 0.77 mV, 0.09 us
+     - 37.3, 45.1, 35.7 dB
    * - fast and hot at low supply, fastest clock
      - ff, 1.62 V, 105 C, res and cap low
-     - 64.2 deg, 17.2 dB, 299.8 kHz
-     - 6.28 us, 0.078 mV, 0.118 mV
-     - 196.5 ns, 0.70 us
+     - 56.4 deg, 61.9 deg, 10.4 dB, 345.9 kHz
+     - 5.90 us, 0.119 mV, 0.141 mV
+     - 196.1 ns, 1.47 us
      - 0.029 mV, -1.82 mV/ms
-     - 0 us
+     - 0.63 mV, 0.07 us
+     - 37.1, 46.5, 36.7 dB
    * - fast and cold
      - ff, 1.98 V, -40 C, res and cap low
-     - 64.2 deg, 16.6 dB, 308.8 kHz
-     - 6.82 us, 0.080 mV, 0.194 mV
-     - 194.2 ns, 0.93 us
+     - 67.4 deg, 73.7 deg, 11.8 dB, 353.1 kHz
+     - 6.59 us, 0.120 mV, 0.242 mV
+     - 193.9 ns, 1.87 us
      - -0.052 mV, -0.60 mV/ms
-     - 0 us
+     - 0.53 mV, 0.04 us
+     - 36.3, 46.3, 36.1 dB
    * - passives against transistors
      - ss, 1.62 V, -40 C, res and cap low
-     - 57.5 deg, 15.0 dB, 289.8 kHz
-     - 6.64 us, 0.053 mV, 0.130 mV
-     - 194.1 ns, 1.05 us
+     - 59.9 deg, 56.5 deg, 9.5 dB, 338.3 kHz
+     - 6.93 us, 0.100 mV, 0.146 mV
+     - 194.1 ns, 2.49 us
      - -0.022 mV, -0.60 mV/ms
-     - 0 us
+     - 0.78 mV, 0.10 us
+     - 45.3, 39.3, 32.8 dB
    * - passives against transistors
      - ff, 1.98 V, 105 C, res and cap high
-     - 76.7 deg, 16.9 dB, 180.1 kHz
-     - 10.00 us, 0.055 mV, 0.107 mV
-     - 335.7 ns, 0.96 us
+     - 75.4 deg, 78.1 deg, 15.7 dB, 202.7 kHz
+     - 9.22 us, 0.124 mV, 0.107 mV
+     - 337.1 ns, 1.63 us
      - 0.026 mV, -1.45 mV/ms
-     - 0 us
-   * - slowest clock
-     - slow (ss, 1.62 V, -40 C, res and cap high)
-     - 71.7 deg, 18.6 dB, 165.6 kHz
-     - 10.24 us, 0.053 mV, 0.076 mV
-     - 308.6 ns, 1.49 us
+     - 0.68 mV, 0.07 us
+     - 38.2, 45.9, 35.9 dB
+   * - slowest clock (the slow corner)
+     - ss, 1.62 V, -40 C, res and cap high
+     - 74.1 deg, 79.1 deg, 13.5 dB, 193.4 kHz
+     - 11.09 us, 0.091 mV, 0.090 mV
+     - 308.3 ns, 3.40 us
      - -0.029 mV, -0.48 mV/ms
-     - 0 us
+     - 0.85 mV, 0.11 us
+     - 43.4, 36.4, 32.0 dB
    * - slowest clock at high supply
      - ss, 1.98 V, -40 C, res and cap high
-     - 74.0 deg, 19.0 dB, 181.1 kHz
-     - 10.69 us, 0.065 mV, 0.106 mV
-     - 309.8 ns, 1.31 us
+     - 77.4 deg, 81.2 deg, 15.2 dB, 207.6 kHz
+     - 10.41 us, 0.134 mV, 0.143 mV
+     - 310.1 ns, 2.70 us
      - -0.041 mV, -0.48 mV/ms
-     - 0 us
+     - 0.64 mV, 0.07 us
+     - 36.7, 45.9, 35.5 dB
 
-The wake clock stayed inside 194 to 336 ns over the crossings, against the
-117.6 to 555.6 ns that the sequencer's step counts are sized for, and eleven
-time constants of the sample fitted in the six WCLK cycles of the sample step
-at every crossing. The 1 ms supply ramp (``startup_ramp``) gave 0 us at tt,
-slow and fast: the reference current is within 5 % of its final value by the
-end of the ramp.
+The start-up bench gave 0 us at every crossing, and the 1 ms supply ramp
+(``startup_ramp``) 0 us at tt, slow and fast: the reference current is within
+5 % of its final value by the end of the ramp. The wake clock stayed inside
+194 to 337 ns, against the 117.6 to 555.6 ns that the sequencer's step counts
+are sized for, and eleven time constants of the sample fitted in the six
+WCLK cycles of the sample step at every crossing. The step rows kept their
+ripple below 0.00001 mV, and the largest overshoot was 0.126 mV (fast and hot
+at low supply, 100 nF, 100 uA returned) against 0.18 mV. ``buffer_current``
+is a row for tt only; at the fast and hot crossing at low supply the buffer
+draws 281.5 uA.
 
 The first run of the crossings, on the drawn core with Cc/2 = 16 pF, missed
 ``phase_margin`` at ss with res and cap low: 46.7 deg at 100 nF. That case is
-mended in the circuit (see Phase margin at ss with res and cap low, below) and
-its figure is held by the row ``phase_margin`` at that crossing in run X.
+mended in the circuit (see Phase margin at ss with res and cap low, below);
+run X2 reads 59.9 deg there.
+
+First wake clock edge at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The architecture's bias step gives the first WCLK edge 2.7 us after the
+enable. Run X2 reads 3.40 us at slow and 2.70 us at slow with 1.98 V; the
+first design read 1.49 and 1.31 us there (run X). The row
+``wake_clock_first_edge`` of the crossings is missed and stands in
+``signoff/pending``. The sequencer counts cycles from the first edge, so a
+late edge lengthens the wake-up and breaks no step: ``wake_settle`` at slow
+is 11.09 us against 20 us.
+
+The cause is the gate area on VB1. M3 and M4 grew from 160/8 to 240/8
+each, because they carry the current buffers' 1.5 times larger current at
+the same W/L; they are long for the offset and for the supply rejection at
+1 MHz. VB1 must charge their 3840 um2 of gate through the bias generator's
+stack before the oscillator's current settles. M3 and M4 back at 160/8 gave
+2.71 us on the schematic. Hand runs of ``signoff sim ... wake_osc_clock
+--corner slow --schematic`` on changed copies of the circuit, 2026-12-24:
+
+* M3 and M4 at 160/5.33, two thirds of the gate area at the same W/L:
+  2.62 us on the schematic and 2.71 us extracted, but ``psrr_1m`` at slow fell
+  to 31.4 dB and the offset sigma rose, so the change was not kept.
+* The VB1 stack's current doubled in the bias generator: 2.82 us, no earlier
+  than the first attempt.
+* The filter capacitor CF at 61 by 61 um and 71 by 71 um instead of 87 by
+  87 um: 3.34 and 3.33 us against 3.33 us, no change with M3 and M4 at 240/8.
+  With M3 and M4 at 160/5.33, CF at 61 by 61 um gave 1.90 us, but the
+  filter's corner then leaves about 31.7 dB at 100 kHz (see Supply path).
+
+With the bias generator at its first sizes the edge came at 3.19 us, so the
+bias generator's larger devices add about 0.14 us and M3 and M4 the rest.
+An edge inside the budget needs either a faster VB1 at start-up (a
+start-up current into VB1 that the sequencer releases) or less gate on VB1
+with the supply rejection held another way; neither is built yet.
 
 Sequencer constraints
 ---------------------
@@ -374,7 +725,8 @@ The constraints are in ``flow/constraint.sdc``.
 The figures below come from ``signoff sim signoff/tough_hold.toml flow`` of
 2026-12-24 on commit a0c1d7e. They are from the routed layout, with the
 parasitics that OpenROAD extracted and the cells' Liberty timing; no
-transistor-level simulation is involved.
+transistor-level simulation is involved. Run E2, on commit d1a8748, gave the same
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -451,7 +803,7 @@ run on one thread: the wake deck (transistors), ``sampler_step``,
 mismatch) and ``pd_droop``. ``measure/model.py`` fits the parameters, the
 model runs the wake-up, and both records are read by the same code.
 
-.. list-table:: Model parameters and the decks that give them
+.. list-table:: Model parameters and the decks that give them (run E2, extracted OTA)
    :header-rows: 1
 
    * - Parameter
@@ -461,19 +813,19 @@ model runs the wake-up, and both records are read by the same code.
      - fast
    * - ``first_edge_us``
      - ``wake_osc_clock``, EN_BIAS to first WCLK rise
-     - 1.431
-     - 2.346
-     - 0.914
+     - 1.915
+     - 3.397
+     - 1.187
    * - ``wclk_period_ns``
      - ``wake_osc_clock``, mean of eight periods
-     - 248.9
-     - 308.7
+     - 248.7
+     - 308.3
      - 198.0
    * - ``stall_ns``
      - ``wake_osc_clock``, period stretch at the buffer's enable
-     - 441.6
-     - 548.0
-     - 328.9
+     - 588.5
+     - 729.7
+     - 433.9
    * - ``track_tau_ns``
      - ``sampler_step``, 3 to 7 time constants of the wake sample
      - 58.4
@@ -482,7 +834,7 @@ model runs the wake-up, and both records are read by the same code.
    * - ``kick_mv``
      - ``sampler_step``, peak of VHOLD as SMP closes
      - -1.850
-     - -1.215
+     - -1.214
      - -2.237
    * - ``inject_mv``
      - ``sampler_step``, VHOLD step as SMP opens
@@ -496,50 +848,52 @@ model runs the wake-up, and both records are read by the same code.
      - -1.817
    * - ``offset_mv``
      - ``offset``, no mismatch
-     - -0.0013
-     - -0.0015
-     - -0.0015
+     - +0.0518
+     - -0.0394
+     - +0.1563
    * - ``output_delay_ns``
      - ``ota_slew``, EN_OUT to 2% of the step
-     - 43.9
-     - 11.1
-     - 3.8
+     - 7.2
+     - 11.9
+     - 5.3
    * - ``slew_v_per_us``
      - ``ota_slew``, fitted
-     - 0.084
-     - 0.072
-     - 0.242
+     - 0.162
+     - 0.143
+     - 0.204
    * - ``settle_khz``
      - ``ota_slew``, fitted
-     - 238.5
-     - 267.8
-     - 332.9
+     - 309.1
+     - 226.3
+     - 429.0
    * - ``pm_deg``
      - ``loop``, 4.7 nF and 5 mohm
-     - 88.4
-     - 88.6
-     - 88.0
+     - 88.3
+     - 88.7
+     - 87.8
    * - ``pd_vref_mv_per_ms``
      - ``pd_droop``, 10 to 50 us
-     - +0.0002
-     - -0.000002
-     - -0.0288
+     - -0.0003
+     - -0.0003
+     - -0.0584
    * - ``pd_vhold_mv_per_ms``
      - ``pd_droop``, 10 to 50 us
-     - -0.525
-     - -0.470
-     - -1.672
+     - -0.516
+     - -0.464
+     - -1.670
 
 The slew rate and ``settle_khz`` are fitted together, by least squares, so
 that a slew-limited first-order loop crosses 50% down to 0.5% of the large
 step at the times that ``ota_slew`` shows. The loop's small-signal crossover
-is not used for wu: at slow it is 165.6 kHz, but the large step settles as if
-it were 268 kHz, because the class-AB output stage gains current with the
+is not used for wu: at slow it is 193.4 kHz, but the large step settles as if
+it were 226 kHz, because the class-AB output stage gains current with the
 signal. ``pd_droop`` holds VREF with the output stage off, and its
--0.0288 mV/ms at fast agrees with the ``pd`` bench's 0.029 mV/ms, while the
-sampler's hold droop (-1.8 mV/ms) would have been 60 times off.
+-0.058 mV/ms at fast agrees with the ``pd`` bench's 0.058 mV/ms, while the
+sampler's hold droop (-1.8 mV/ms) would have been 30 times off. The stall
+grew from 442 to 588 ns at tt with the redesign: the buffer's larger stages
+and the 15 pF cascode filter draw more from VB1 and VB2 as they start.
 
-.. list-table:: Model against transistors, CL 4.7 nF, ESR 5 mohm (model bench, extracted OTA)
+.. list-table:: Model against transistors, CL 4.7 nF, ESR 5 mohm (run E2, extracted OTA)
    :header-rows: 1
 
    * - Figure
@@ -547,35 +901,35 @@ sampler's hold droop (-1.8 mV/ms) would have been 60 times off.
      - slow
      - fast
    * - Settle time, model / transistors (us)
-     - 8.217 / 8.100
-     - 9.661 / 10.235
-     - 5.848 / 6.114
+     - 7.880 / 7.899
+     - 11.122 / 11.092
+     - 5.703 / 5.608
    * - ``wake_error_pct`` (row 15 %)
-     - 1.45
-     - 5.61
-     - 4.36
+     - 0.23
+     - 0.28
+     - 1.69
    * - Refresh step, model / transistors (mV)
-     - 0.110 / 0.126
-     - 0.084 / 0.076
-     - 0.149 / 0.153
+     - 0.140 / 0.163
+     - 0.071 / 0.090
+     - 0.194 / 0.185
    * - ``refresh_step_difference_mv`` (own row 0.1 mV)
-     - 0.016
+     - 0.023
+     - 0.020
      - 0.008
-     - 0.003
    * - VREF error, model / transistors (mV)
-     - -0.0478 / -0.0474
-     - -0.0531 / -0.0526
-     - -0.0430 / -0.0446
+     - +0.0053 / +0.0057
+     - -0.0909 / -0.0906
+     - +0.1146 / +0.1132
    * - ``vref_error_difference_mv`` (own row 0.1 mV)
      - 0.0004
-     - 0.0005
-     - 0.0015
+     - 0.0003
+     - 0.0014
 
-The run is ``signoff sim signoff/tough_hold.toml model --corner C`` for each
-corner, 2026-12-24, on the design of commit 56bbfaa. At slow the model settles 0.57 us
-early. There the transistors' VREF approaches its band in bursts (see Steps
-on VREF during the output step), which a single closed-loop rate does not
-follow.
+The figures come from the ``model`` bench inside run E2, on commit d1a8748.
+The first design's model settled 0.57 us early at slow, where its VREF
+approached the band in bursts (see Steps on VREF during the output step);
+the present output stage slews without them and the model agrees within
+0.3 % at tt and slow and 1.7 % at fast.
 
 A charge injection 20 times too large would move the VREF error by about
 0.4 mV and the refresh step by more, so the two rows of the project's own on
@@ -583,18 +937,19 @@ the differences catch what the 15 % row cannot. The planted fault
 ``sampler_switch_width`` draws the sampling switch at W = 8.4 um instead of
 0.84 um. It is caught by the row ``model_refresh_band`` on the refresh step
 that the model predicts: a hand run of the model bench at tt on a patched
-copy gave 1.92 mV against 0.5 mV (kick +2.08 mV, injection -2.03 mV). The
+copy of the first design gave 1.92 mV against 0.5 mV (kick +2.08 mV, injection -2.03 mV). The
 model followed the fault, with differences of 0.044 mV on the refresh step
-and 0.012 mV on the error.
+and 0.012 mV on the error. Run E2 caught the fault on the present design by
+the same row, at 2.17 mV at fast.
 
 Ten-millisecond records
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make records`` fits the model at each corner through the ``model`` bench,
 then runs 10 ms in power-down from VREF = VHOLD = 0.9 V and a wake-up followed
-by 100 refresh periods. The run of 2026-12-24 on commit a7fdb45 took 4 min
-55 s of wall time and 6 min 28 s of CPU, and no corner failed. Every figure
-is from the model.
+by 100 refresh periods. The run of 2026-12-24 on commit c26f987 took 5 min
+34 s of wall time and 440 s of CPU, and no corner failed. Every figure is
+from the model, fitted on the extracted OTA.
 
 .. list-table:: Model records, CL 4.7 nF
    :header-rows: 1
@@ -604,32 +959,32 @@ is from the model.
      - slow
      - fast
    * - VREF droop in power-down, 0.1 to 10 ms (mV/ms)
-     - +0.0002
-     - -0.000002
-     - -0.0288
+     - -0.0003
+     - -0.0003
+     - -0.0584
    * - VREF change over 10 ms of power-down (mV)
-     - +0.002
-     - -0.00002
-     - -0.288
+     - -0.003
+     - -0.003
+     - -0.584
    * - VHOLD droop in power-down (mV/ms)
-     - -0.525
-     - -0.470
-     - -1.672
+     - -0.516
+     - -0.464
+     - -1.670
    * - VREF error over 100 refresh periods (mV)
-     - -0.048
-     - -0.053
-     - -0.044
+     - +0.005
+     - -0.091
+     - +0.114
    * - Drift of the period mean, first to last period (mV)
+     - -0.0002
      - -0.0003
-     - -0.0003
-     - -0.0007
+     - -0.0006
    * - Largest refresh step in 100 periods (mV)
-     - 0.145
-     - 0.116
-     - 0.264
+     - 0.175
+     - 0.104
+     - 0.307
 
-The largest refresh step of the record is larger than the wake bench's, 0.264
-against 0.153 mV at fast. The wake bench's settled period follows a hold of
+The largest refresh step of the record is larger than the wake bench's, 0.307
+against 0.185 mV at fast. The wake bench's settled period follows a hold of
 only 23 us after the wake sample, while every later refresh follows 98 us of
 hold droop, which at fast is 0.18 mV. The steady-state step still lies inside
 the 0.35 mV budget and the 0.5 mV settling band. ``doc/plots/pd_record.png`` is
@@ -638,30 +993,40 @@ a copy of the power-down plot that ``make records`` writes.
 Cost of the benches
 -------------------
 
-One ngspice run takes one thread. CPU time (user) of ``signoff sim
+One ngspice run takes one thread. On the present design, from the runs that
+``make datasheet-curves`` records in ``build/datasheet/runs.md`` (2026-12-24,
+three runs at a time, OTA extracted), a run of ``psrr`` takes about 4 s of
+CPU, one of ``supply_step`` about 11 s and one of ``load_step`` about 40 s;
+the ``loop`` bench's 45 runs of the load sweep took 79 s. The ``rewake``
+bench takes about 410 s of CPU a corner, since it runs the transistor-level
+sequencer at a 1 ns step limit (see Sequencer leaving its sequence in the
+rewake bench), and is the longest run of the sign-off. Run S2 took 9 min
+22 s of wall time and 2145 s of CPU, run E2 28 min 46 s and 4330 s (1207 s
+of it for the faults, before the loaded step rows were split off), run X2
+723 s and 2875 s, and ``make records`` 5 min 34 s and 440 s.
+
+On the first design, CPU time (user) of ``signoff sim
 signoff/tough_hold.toml BENCH --corner tt -j 1`` with the OTA extracted,
-2026-12-24, from ``/usr/bin/time``: ``loop`` 20.5 s for eight load points,
+2026-12-24, from ``/usr/bin/time``, was: ``loop`` 20.5 s for eight load points,
 ``step`` 19.2 s for six load points, ``offset`` 12.3 s for 30 samples,
 ``wake`` 48.8 s, ``pd`` 4.8 s, ``startup`` 5.4 s, ``seq`` 1.1 s (Icarus, RTL
-and gate netlist) and ``rewake`` 214.8 s. The ``rewake`` bench dominates,
-because it runs the sequencer as transistors with a 2 ns step limit. Run E
+and gate netlist) and ``rewake`` 214.8 s at its 2 ns step limit. Run E
 took 338 s of wall time and 1087 s of CPU on 8 cores (294 s for the rows,
-43 s for the faults); run A took 14 s.
-
-The ``model`` bench took 79.2 s of CPU at tt, 72.4 s at slow and 79.8 s at
-fast (``/usr/bin/time`` on ``signoff sim ... model --corner C``, 2026-12-24),
-and about 50 s of wall time each, with three ngspice runs at a time. The
-transistors' wake deck is most of it.
+43 s for the faults); run A took 14 s. The ``model`` bench took 79.2 s of
+CPU at tt, 72.4 s at slow and 79.8 s at fast (``/usr/bin/time`` on ``signoff
+sim ... model --corner C``), and about 50 s of wall time each, with three
+ngspice runs at a time. The transistors' wake deck is most of it.
 
 ``make -s flow`` from an empty ``build/`` took 58.8 s of wall time and 71.7 s
 of CPU (62.5 s user, 9.2 s system) on 2026-12-24, with the flow on two
 threads. The ``flow`` bench in ``signoff sim`` took 62.8 s of wall time.
 
-The whole of ``.ci/run`` on a fresh clone of commit bad4677 in a folder with
-capitals, with an empty HOME, took 485 s of wall time and 1307 s of CPU on
-8 cores on 2026-12-24. It ended in SIGNOFF PASS for ``signoff/ota.toml`` and
-SIGNOFF OPEN for ``signoff/tough_hold.toml``, with only the items of
-``signoff/pending`` open, and its rows gave the same figures as run E.
+The whole of ``.ci/run`` on a fresh clone of commit bad4677 (first design)
+in a folder with capitals, with an empty HOME, took 485 s of wall time and
+1307 s of CPU on 8 cores on 2026-12-24. It ended in SIGNOFF PASS for
+``signoff/ota.toml`` and SIGNOFF OPEN for ``signoff/tough_hold.toml``, with
+only the items of ``signoff/pending`` open, and its rows gave the same
+figures as run E.
 
 Design failures and their fixes
 -------------------------------
@@ -851,6 +1216,78 @@ Co-simulated sequencer in a folder with capitals
    project's ``build/`` before the analysis starts. ``make cosim-check`` and
    the ``wake`` bench at tt then passed in that clone.
 
+Sinking oscillation with one RD2-CD2 network
+   The first floating class-AB stage kept RD2-CD2 on v3 alone. Returning
+   100 uA into VREF at 4.7 and 10 nF then oscillated at every corner, 30 mV
+   peak to peak in the ``step`` bench. While sinking, v3 stays near its
+   floor and v4 carries the signal (v4 moves gm_MAP/gm_MAN times as far as
+   v3), so stage 3 lost its compensation. RD2-CD2 is split into equal halves
+   onto v3 and v4.
+
+Limit cycle with a larger output stage
+   Output devices 1.25 times wider passed every small-signal row, but the
+   ``supply_step`` deck at slow, 4.7 nF, started a 7 MHz limit cycle of
+   20 mV from its initial transient, with v3 and v4 swinging rail to rail.
+   The class-AB output gains transconductance with amplitude, so the inner
+   loop loses its damping in large signal. The damping was then measured
+   with a current kick and held above 0.15 at 100 uA of load, and every
+   large-signal bench (``supply_step``, ``load_step``, ``wake``) was checked
+   for ringing that outlasts the step.
+
+Operating point on another solution
+   At slow, 100 nF and 100 uA returned, the loop deck found a balanced
+   operating point, and its AC analysis, which computes its own, then landed
+   on a railed one: the loop gain read -7 dB at 1 uHz and no crossover.
+   Repeated ``op`` commands from a converged point failed Newton, gmin and
+   source stepping. The loop had 190 dB of gain. A 1 Mohm resistor from v1
+   to d1 limits it to 140 to 158 dB, and every operating point of the loop
+   and step benches now converges at the first attempt.
+
+Power-down current through the filter
+   The first cascode gate filter clamped vb2f to VSS in power-down while
+   its resistor still reached VB2, which the bias generator pulls to VDD:
+   1.65 uA at tt. A switch on EN_OTA now cuts the resistor.
+
+Power-down droop with lvt output devices
+   With the lvt M15 and M17 behind minimum-length switches, VREF rose at
+   8.9 mV/ms in power-down at fast. The switches are now at L = 0.5 um,
+   and the droop is 0.058 mV/ms (stretch row 2 mV/ms).
+
+Systematic offset after the buffers' current rose
+   Raising the current buffers' current left M11 at a lower current density
+   than the mirror, so v1 balanced 60 to 80 mV below d1 and the offset
+   reached 0.2 mV at fast. M11 is now 14.7/6, the mirror's density.
+
+Overshoot of the wake-up step
+   With the new output stage the wake-up's 100 mV step no longer slews in
+   bursts, and with CD1 at 1 pF it overshot by 0.9 mV and came back over
+   2 us. The model's first-order settling cannot follow that, and
+   ``model_wake`` read 15.7 % at tt on the schematic. The overshoot came
+   from the RD1-CD1 doublet: CD1 at 0.65 pF leaves none, and the model now
+   agrees within 1.7 %.
+
+Current after power-down from run
+   After power-down, MAP's gate vabp floated up slowly on its stack's
+   leakage while v3 was clamped to VDD and v4 to VSS, so MAP carried 2.7 uA
+   from one clamp to the other 5 to 8 us later (row
+   ``rewake_pd_current_tt``). The pair's gates are now clamped too.
+
+Wake clock cycle cut short by the filter
+   Clamped to VSS in power-down, the 15 pF filter drew 5.5 pC from VB2 when
+   EN_OTA rose, and the wake clock's cycle that began there ended after
+   about 170 ns instead of 250 ns at tt. The bypass now holds vb2f on VB2
+   whenever the output stage is off, so the filter follows VB2 down
+   during the bias step.
+
+Sequencer leaving its sequence in the rewake bench
+   With the new buffer, the transistor-level sequencer in the ``rewake``
+   deck returned to its bias step two or three times during the first
+   wake-up at tt, and ``top_settle`` read 23 us. The flip-flops changed
+   state between regular clock edges. The same deck at a 1 ns step limit
+   ran the sequence once, at tt, slow and fast, with the same circuit, so
+   the step limit is now 1 ns. The ``rewake`` bench then takes about 410 s
+   of CPU a corner.
+
 Open risk
    One early wake run at tt (while the buffer still oscillated) ended with
    ngspice's error "time reversal in Icarus Shim VPI". It has not come back
@@ -858,6 +1295,10 @@ Open risk
 
 Steps on VREF during the output step
 ------------------------------------
+
+This section is about the first design. The present output stage, class AB
+through the floating pair, slews the same step without bursts (see Overshoot
+of the wake-up step).
 
 For about 1.1 us after EN_OUT rises (1.3 us at slow), VREF climbs in steps
 of up to 20 mV rather than as a smooth slew. The steps look like the wake
@@ -896,7 +1337,8 @@ Phase margin at 1 uF (stretch row)
 --------------------------------------
 
 The stretch row asks for 45 deg at 1 uF. It is missed, and is printed only.
-Three attempts are recorded, each from the ``loop`` bench:
+Four attempts are recorded, each from the ``loop`` bench; the first three
+are on the first design:
 
 1. RD1 = RD2 = 700 kohm, CD1 = CD2 = 2 pF, Cc = 32 pF, 10 uA tail: 42 to
    45 deg at 1 uF, but the inner loop oscillated at 4.7 nF (see above).
@@ -904,11 +1346,24 @@ Three attempts are recorded, each from the ``loop`` bench:
 3. RD1 = 700 kohm, CD1 = 1 pF, RD2 = 200 kohm, CD2 = 2 pF, Cc = 32 pF,
    5 uA tail, on the schematic: -4.5 to 0.2 deg.
 
-The extracted core of the present design (Cc/2 = 20 pF, RD2 = 150 kohm)
-gives -1.6 to 2.7 deg at 1 uF (run E). With RD2 at 700 kohm (the planted
-fault ``rd2_at_rd1_length``, a hand run of the loop bench on the extracted
-core) the 1 uF margin is 33.5 deg while the inner loop rings at 5.8 mV at
-4.7 nF. A larger RD moves the inner pole pair up and helps at 1 uF and
-100 nF, but lowers the damping of the inner loop at 4.7 nF. Holding both ends needs more
-damping from the current buffers than this bias gives, and the 4.7 to 100 nF
-rows have been kept first.
+The extracted first core (Cc/2 = 20 pF, RD2 = 150 kohm) gave -1.6 to 2.7 deg
+at 1 uF (run E). With RD2 at 700 kohm (the planted fault
+``rd2_at_rd1_length``, a hand run of the loop bench on that extracted core)
+the 1 uF margin was 33.5 deg while the inner loop rang at 5.8 mV at 4.7 nF.
+A larger RD moves the inner pole pair up and helps at 1 uF and 100 nF, but
+lowers the damping of the inner loop at 4.7 nF. Holding both ends needs more
+damping from the current buffers than that bias gave, and the 4.7 to 100 nF
+rows were kept first.
+
+4. The present design, with the current buffers at 1.5 times their first
+   current and RD2-CD2 split into two halves of 120 kohm and 0.88 pF, reads
+   8.5 to 16.5 deg on the schematic (run S2) and 9.6 to 17.5 deg extracted
+   (run E2), worst at fast; 5.9 to 19.2 deg over the crossings (run X2). The
+   damping of the inner loop (see Inner Miller loop and the output current)
+   now bounds RD2 from above, as it did before.
+
+The margin falls below 50 deg beyond 142 nF at fast, 192 nF at tt and 232 nF
+at slow, and stays above zero up to 1 uF at every corner (``make
+datasheet-curves``, extracted OTA, ESR 5 mohm): at 1 uF the buffer is stable
+but barely damped, and 45 deg there stays out of reach with this
+compensation.

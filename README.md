@@ -11,41 +11,53 @@ tough-hold is a sampled and buffered 0.9 V reference macro for an optical-transc
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives every figure as min, typical and max over the corners, with the curves, the noise estimate and the supply rejection. The table below gives the worst figure over the corners and loads of each row from three sources: the schematic of every block (run S), the OTA extracted from its drawn layout with the other blocks from their schematics (run E), and the real-number model (run M). Runs S and E are of 2026-12-24 on the design of commit 7cb05b8: run S is `signoff sim signoff/tough_hold.toml loop offset wake pd startup step rewake seq --schematic -j 7`, run E is `signoff run signoff/tough_hold.toml`. Run M is `signoff sim signoff/tough_hold.toml model --corner C` at each corner on commit 56bbfaa, whose block decks run the extracted OTA, with the 10 ms records of `make records` on commit a7fdb45. Run F is `signoff sim signoff/tough_hold.toml flow` on commit a0c1d7e, the routed sequencer with its extracted parasitics. The corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 105 C, res and cap low). Each row's limit is the specification's, or, where marked "own", the project's own limit for a case that the specification's rows leave open. `doc/design_notes.rst` has the runs described, the model's fit, the corner crossings and the bench costs.
+The datasheet, `doc/datasheet.rst`, gives every figure as min, typical and max over the corners, with the curves, the noise estimate and the supply rejection. The table below gives the worst figure over the corners and loads of each row from three sources: the schematic of every block (run S2), the OTA extracted from its drawn layout with the other blocks from their schematics (run E2), and the real-number model (run E2's `model` bench). Runs S2 and E2 are of 2026-12-24 on the design of commit b6163ca: run S2 is `signoff sim signoff/tough_hold.toml loop offset wake pd startup step rewake load_step psrr supply_step --schematic -j 4` on commit c26f987, run E2 is `signoff run signoff/tough_hold.toml` on commit d1a8748, whose `model` bench fits the model at each corner on the extracted OTA; the 10 ms records are from `make records` on commit c26f987. Run F is `signoff sim signoff/tough_hold.toml flow` on commit a0c1d7e, the routed sequencer with its extracted parasitics, and run E2 gave the same figures. The corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 105 C, res and cap low). Each row's limit is the specification's, or, where marked "own", the project's own limit for a case that the specification's rows leave open. A load current is positive when the load draws it from VREF. `doc/design_notes.rst` has the runs described, the reference driver's analysis, the model's fit, the corner crossings and the bench costs.
 
-| Figure | Limit | Schematic, worst corner (run S) | Extracted OTA, worst corner (run E) | Model, worst corner (run M) | Bench |
+| Figure | Limit | Schematic, worst corner (run S2) | Extracted OTA, worst corner (run E2) | Model, worst corner (run E2) | Bench |
 | --- | --- | --- | --- | --- | --- |
-| Phase margin, 4.7 to 100 nF, 5 and 50 mohm | at least 50 deg | 65.4 deg, fast, 100 nF | 66.5 deg, fast, 100 nF |  | `loop` |
-| Gain margin, 4.7 to 100 nF | at least 6 dB | 17.3 dB, fast, 100 nF | 17.7 dB, fast, 100 nF |  | `loop` |
-| Open-loop DC gain | at least 100 dB | 190.0 dB, fast | 189.9 dB, fast |  | `loop` |
-| Loop unity-gain frequency at 4.7 nF | at least 150 kHz | 170.7 kHz, slow | 165.6 kHz, slow |  | `loop` |
-| Phase margin at 1 uF (stretch) | at least 45 deg | -4.5 deg, fast, missed | -1.6 deg, fast, missed |  | `loop` |
-| Phase margin of the drawn core alone (`signoff/ota.toml`) | at least 50 deg |  | 66.5 deg, fast, 100 nF |  | `loop` |
-| Wake-up settling to 0.5 mV, 4.7 nF | at most 20 us | 10.19 us, slow | 10.24 us, slow | 9.66 us, slow | `wake` |
-| Systematic VREF error | at most 2 mV | 0.053 mV, slow | 0.053 mV, slow | 0.053 mV, slow | `wake` |
-| Input offset sigma, 30 fixed-seed samples | at most 2.5 mV | 1.31 mV, slow | 2.01 mV, slow |  | `offset` |
-| Active supply current (tt) | at most 600 uA | 185.6 uA | 187.9 uA |  | `wake` |
-| Power-down current | 0.5 uA at tt, 5 uA at fast | 0.0013 uA tt, 0.176 uA fast | 0.0013 uA tt, 0.175 uA fast |  | `pd` |
-| VREF droop in power-down, fast (stretch) | at most 2 mV/ms | 0.040 mV/ms | 0.029 mV/ms | 0.029 mV/ms (record) | `pd` |
+| Phase margin, 4.7 to 100 nF, 5 and 50 mohm | at least 50 deg | 59.6 deg, fast, 100 nF | 61.6 deg, fast, 100 nF |  | `loop` |
+| Gain margin, 4.7 to 100 nF | at least 6 dB | 11.1 dB, fast, 100 nF | 11.5 dB, fast, 100 nF |  | `loop` |
+| Open-loop DC gain | at least 100 dB | 145.4 dB, fast | 145.1 dB, fast |  | `loop` |
+| Loop unity-gain frequency at 4.7 nF | at least 150 kHz | 199.2 kHz, slow | 193.4 kHz, slow |  | `loop` |
+| Phase margin at 1 uF (stretch) | at least 45 deg | 8.5 deg, fast, missed | 9.6 deg, fast, missed |  | `loop` |
+| Phase margin with 100 uA drawn or returned, 4.7 to 100 nF (own) | at least 50 deg | 62.1 deg, fast, 100 nF, drawn | 64.5 deg, fast, 100 nF, drawn |  | `loop` |
+| Gain margin with 100 uA drawn or returned (own) | at least 6 dB | 11.2 dB, fast, 100 nF | 11.5 dB, fast, 100 nF |  | `loop` |
+| Unity-gain frequency at 4.7 nF with 100 uA drawn or returned (own) | at least 150 kHz | 198.7 kHz, slow | 192.9 kHz, slow |  | `loop` |
+| Unity-gain frequency at 4.7 nF, mean less three sigma of 30 fixed-seed samples (own) | at least 150 kHz | 189.6 kHz, slow | 184.1 kHz, slow |  | `loop` |
+| Supply current of the buffer alone, tt (own) | at most 270 uA | 190.5 uA | 196.5 uA |  | `loop` |
+| Phase margin of the drawn core alone (`signoff/ota.toml`, run A2) | at least 50 deg |  | 61.6 deg, fast, 100 nF |  | `loop` |
+| Wake-up settling to 0.5 mV, 4.7 nF | at most 20 us | 10.88 us, slow | 11.09 us, slow | 11.12 us, slow | `wake` |
+| Systematic VREF error | at most 2 mV | 0.141 mV, fast | 0.113 mV, fast | 0.115 mV, fast | `wake` |
+| Input offset sigma, 30 fixed-seed samples | at most 2.5 mV | 2.23 mV, slow | 1.54 mV, slow |  | `offset` |
+| Active supply current of the macro (tt) | at most 600 uA | 233.8 uA | 239.8 uA |  | `wake` |
+| Power-down current | 0.5 uA at tt, 5 uA at fast | 0.0017 uA tt, 0.440 uA fast | 0.0017 uA tt, 0.440 uA fast |  | `pd` |
+| VREF droop in power-down, fast (stretch) | at most 2 mV/ms | 0.057 mV/ms | 0.058 mV/ms | 0.058 mV/ms (record) | `pd` |
 | Reference start-up after a 100 us supply ramp | at most 20 us | 0 us | 0 us |  | `startup` |
 | Sequencer bench failures and unknown outputs | 0 | 0 and 0 (RTL and gate netlist, one corner) |  |  | `seq` |
-| Refresh step on VREF | at most 0.5 mV | 0.138 mV, fast | 0.153 mV, fast | 0.149 mV, fast; 0.264 mV in steady refresh (record) | `wake` |
+| Refresh step on VREF (own) | at most 0.5 mV | 0.188 mV, fast | 0.185 mV, fast | 0.194 mV, fast; 0.307 mV in steady refresh (record) | `wake` |
 | SMP high through the first refresh pulse (own) | at least 1.9 us | 2.008 us, slow | 2.008 us, slow |  | `wake` |
-| Macro with gate-level sequencer, wake-up settling (own) | at most 20 us | 12.86 us, slow | 13.10 us, slow |  | `rewake` |
-| Second wake-up after power-down from run (own) | at most 20 us | 15.23 us, tt | 11.87 us, slow |  | `rewake` |
-| Current 5 to 8 us after power-down from run (own) | 0.5 uA at tt, 5 uA at fast | 0.0040 uA tt, 0.177 uA fast | 0.0052 uA tt, 0.177 uA fast |  | `rewake` |
-| Late ripple after a 1 mV step, 4.7 to 100 nF (own) | at most 0.05 mV | 0.00007 mV, slow, 100 nF | 0.00008 mV, slow, 100 nF |  | `step` |
-| Overshoot of a 1 mV step (own) | at most 0.18 mV | 0.00001 mV, slow, 100 nF | 0.00002 mV, slow, 100 nF |  | `step` |
-| Model against transistors, wake-up settling | at most 15% | | | 5.61%, slow | `model` |
-| Model against transistors, refresh step and VREF error (own) | at most 0.1 mV each | | | 0.016 mV, tt, and 0.0015 mV, fast | `model` |
-| Refresh step that the model predicts (own) | at most 0.5 mV | | | 0.149 mV, fast | `model` |
+| Macro with gate-level sequencer, wake-up settling (own) | at most 20 us | 10.93 us, slow | 11.36 us, slow |  | `rewake` |
+| Second wake-up after power-down from run (own) | at most 20 us | 11.15 us, slow | 11.24 us, slow |  | `rewake` |
+| Current 5 to 8 us after power-down from run (own) | 0.5 uA at tt, 5 uA at fast | 0.096 uA tt, 0.541 uA fast | 0.101 uA tt, 0.546 uA fast |  | `rewake` |
+| Late ripple after a 1 mV step, 4.7 to 100 nF, with and without 100 uA of load (own) | at most 0.05 mV | 0.000002 mV, slow, 100 nF | 0.000004 mV, slow, 100 nF |  | `step` |
+| Overshoot of a 1 mV step, with and without 100 uA of load (own) | at most 0.18 mV | 0.099 mV, fast, 100 nF, returned | 0.082 mV, fast, 100 nF, returned |  | `step` |
+| Peak excursion in 100 uA load steps with 10 ns edges (own) | at most 10 mV | 0.81 mV, slow, 4.7 nF | 0.85 mV, slow, 4.7 nF |  | `load_step` |
+| Time back within 0.5 mV after a load step (own) | at most 10 us | 0.11 us, slow, 4.7 nF | 0.11 us, slow, 4.7 nF |  | `load_step` |
+| Ripple after the load steps (own) | at most 0.05 mV | 0.000001 mV | 0.000001 mV |  | `load_step` |
+| Supply rejection at 100 kHz, holding, 4.7 and 100 nF (own) | at least 30 dB | 36.4 dB, tt, 100 nF | 36.7 dB, tt, 100 nF |  | `psrr` |
+| Supply rejection at 1 MHz, holding (own) | at least 30 dB | 37.5 dB, slow, 4.7 nF | 36.4 dB, slow, 4.7 nF |  | `psrr` |
+| Least supply rejection, 1 kHz to 100 MHz, holding (own) | at least 20 dB | 33.3 dB, slow, 100 nF | 32.0 dB, slow, 100 nF |  | `psrr` |
+| Peak VREF excursion in a 100 mV supply step with 10 ns edges (own) | at most 10 mV | 1.49 mV, tt, 100 nF | 1.48 mV, tt, 100 nF |  | `supply_step` |
+| Model against transistors, wake-up settling | at most 15% | | | 1.69%, fast | `model` |
+| Model against transistors, refresh step and VREF error (own) | at most 0.1 mV each | | | 0.023 mV, tt, and 0.0014 mV, fast | `model` |
+| Refresh step that the model predicts (own) | at most 0.5 mV | | | 0.194 mV, fast | `model` |
 | Routed sequencer, DRC and antenna violations | 0 | | 0 (run F) | | `flow` |
 | Routed sequencer, setup and hold slack, slow | at least 0 ns | | 24.649 and 0.900 ns (run F) | | `flow` |
 | Routed sequencer, setup and hold slack, fast | at least 0 ns | | 26.277 and 0.228 ns (run F) | | `flow` |
 
-The drawn OTA core is 399.95 by 138.50 um (55 395 um2), `doc/plots/ota_layout.png`. Its own configuration passed DRC (Magic and the kit's KLayout deck), LVS and capacitance extraction in the `signoff run signoff/ota.toml` of 2026-12-24 on commit 7cb05b8, which also met its phase margin row on the extracted core. The `make crossings` run of 2026-12-24 on the same design ran the block benches at seven corner crossings with the extracted OTA and met every binding row; its table is in the design notes.
+The drawn OTA core is 469.03 by 184.81 um (86 679 um2), `doc/plots/ota_layout.png`. Its own configuration passed DRC (Magic and the kit's KLayout deck), LVS (69 devices, 11 ports) and capacitance extraction in run A2, `signoff run signoff/ota.toml` of 2026-12-24 on commit b6163ca, which also met its phase margin row on the extracted core. The `make crossings` run X2 of 2026-12-24 on commit c26f987 ran the block benches at seven corner crossings with the extracted OTA and met every binding row but one of the project's own: the first wake clock edge comes 3.40 us after the enable at slow, against the bias step's 2.7 us budget, which lengthens the wake-up without breaking it (11.09 us at slow).
 
-The buffer's supply rejection is its weakest figure: about 49 dB at 1 kHz, 14 dB at 100 kHz and 6 dB at 1 MHz, and a 100 mV supply step with 10 ns edges moves VREF by up to 60 mV on 4.7 nF (run D of the datasheet). No limit of the specification covers it, so filter VDD if your supply carries ripple above 100 kHz. The stretch row of 45 deg at 1 uF is missed (-1.6 deg at fast); the buffer is stable up to 920 nF and keeps 50 deg up to 164 nF at its worst corner. It stands in `signoff/pending` as the only open item.
+The buffer is a reference driver: it takes 100 uA of DC load either way at every locked load, with every loop and step row met, and rejects supply ripple by at least 32 dB from 1 kHz to 100 MHz at 4.7 and 100 nF on the extracted OTA. The stretch row of 45 deg at 1 uF is missed (9.6 deg at fast, four recorded attempts); the buffer keeps a phase margin above 0 up to 1 uF and 50 deg up to 142 nF at its worst corner. Both misses stand in `signoff/pending` with the drawn blocks' locked rows, which wait for those blocks.
 
 ## Using it
 
@@ -78,6 +90,6 @@ Run the tests as CI does (the build, the measurement tests, the co-simulation ch
 | `tests/faults/` | planted faults, applied to a copy by `signoff run` |
 | `doc/` | the datasheet, the design review, the design notes and the plots with their scripts |
 
-`make layout` writes the OTA core's GDS to `build/layout/ota.gds` with the kit's Python (`$PYTHON_EXE`, which has the klayout module); `make layout-plot` draws it to `build/ota_layout.png`, of which `doc/plots/ota_layout.png` is a copy. `make crossings` runs each block's shortest bench once at each corner crossing and prints a table (a few minutes on 8 cores); it is not part of CI.
+`make layout` writes the OTA core's GDS to `build/layout/ota.gds` with the kit's Python (`$PYTHON_EXE`, which has the klayout module); `make layout-plot` draws it to `build/ota_layout.png`, of which `doc/plots/ota_layout.png` is a copy. `make crossings` runs each block's shortest bench once at each corner crossing, four simulations at a time, and prints a table (about 12 minutes on 8 cores); it is not part of CI.
 
-`make` builds the OTA layout, the gate-level sequencer (`build/wake_seq.v` and `build/wake_seq.spice`, synthesised by Yosys onto sky130_fd_sc_hd), the Icarus image that the wake bench runs through d_cosim and the model's Icarus image. `make flow` takes the sequencer through the stock OpenROAD flow into `build/flow/` and prints the routed violations and slacks; the `flow` bench runs it in CI. `make records` fits the model at each corner and writes its 10 ms records and plots to `build/records/` (about 5 minutes); `doc/plots/pd_record.png` is a copy of one. `make datasheet-curves` reruns the datasheet's benches and redraws its plots in `doc/plots/` (under 2 minutes on 8 cores). Neither runs in CI. `doc/plots/wake_tt.png` is a copy of the plot that `make wake` writes with `doc/plots/wake_plot.py`.
+`make` builds the OTA layout, the gate-level sequencer (`build/wake_seq.v` and `build/wake_seq.spice`, synthesised by Yosys onto sky130_fd_sc_hd), the Icarus image that the wake bench runs through d_cosim and the model's Icarus image. `make flow` takes the sequencer through the stock OpenROAD flow into `build/flow/` and prints the routed violations and slacks; the `flow` bench runs it in CI. `make records` fits the model at each corner and writes its 10 ms records and plots to `build/records/` (about 5 minutes); `doc/plots/pd_record.png` is a copy of one. `make datasheet-curves` reruns the datasheet's benches and redraws its plots in `doc/plots/` (about 4 minutes on 8 cores). Neither runs in CI. `doc/plots/wake_tt.png` is a copy of the plot that `make wake` writes with `doc/plots/wake_plot.py`.

@@ -223,8 +223,10 @@ Findings of the review of the first cut
        against the schematic's.
      - ``loop`` bench on the extracted OTA (design notes, Schematic and
        extracted figures); the datasheet's curve of phase margin against load
-       at 15 loads from 4.7 nF to 1 uF (``make datasheet-curves``): stable up
-       to 920 nF and 50 deg up to 164 nF at fast, the worst corner
+       at 15 loads from 4.7 nF to 1 uF (``make datasheet-curves``): on the
+       first design stable up to 920 nF and 50 deg up to 164 nF at fast, the
+       worst corner; on the present one (run D2) stable at every load up to
+       1 uF and 50 deg up to 142 nF at fast
    * - C5
      - No bench disturbs VDD, although a PHY's own supply steps couple through
        the hold switch network and the output stage onto VREF.
@@ -232,9 +234,9 @@ Findings of the review of the first cut
      - Supply rejection from VDD to VREF at 4.7 and 100 nF, and a
        supply-step transient while holding.
      - ``psrr`` and ``supply_step`` benches, run by ``make datasheet-curves``
-       and given in the datasheet: 48 dB at 1 kHz, 14 dB at 100 kHz, 6 dB at
-       1 MHz, and up to 60 mV on VREF for a 100 mV step on 4.7 nF; no limit
-       covers them, and the datasheet tells the user to filter VDD
+       and given in the datasheet: on the first design 48 dB at 1 kHz, 14 dB
+       at 100 kHz, 6 dB at 1 MHz, and up to 60 mV on VREF for a 100 mV step
+       on 4.7 nF; then rows of the project's own at every corner (see E2)
    * - C6
      - During the output step VREF rises in steps that look like the wake
        clock, whose current is mirrored from VB1 and VB2.

@@ -70,25 +70,4 @@ XMdum VHOLD DIS VHOLD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * 5.0 pF at nominal MIM. Less raises injection and droop, more slows the wake sample.
 XChold VHOLD VSS sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
-* Wire loads
-Cw_refin REFIN VSS 10f
-Cw_vhold VHOLD VSS 10f
-Cw_smp SMP VSS 10f
-Cw_smpb SMPB VSS 2f
-Cw_smpd SMPD VSS 2f
-Cw_smpdb SMPDB VSS 2f
-Cw_smpdd SMPDD VSS 2f
-Cw_enxb ENXB VSS 2f
-Cw_nandn NANDN VSS 2f
-Cw_enx ENX VSS 2f
-Cw_nor1 NOR1 VSS 2f
-Cw_dis DIS VSS 2f
-Cw_nor2 NOR2 VSS 2f
-Cw_disl DISL VSS 2f
-Cw_bt BT VSS 2f
-Cw_bb BB VSS 2f
-Cw_g G VSS 2f
-Cw_gm GM VSS 2f
-Cw_x X VSS 2f
-
 .ends sampler

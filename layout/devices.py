@@ -1,5 +1,7 @@
 """Kit devices drawn from the sky130 layers"""
 
+import sys
+
 import klayout.db as kdb
 
 
@@ -243,23 +245,26 @@ def ring(canvas, kind, x1, y1, x2, y2):
 
 # Poly resistor
 
-def resistor(canvas, x, top, length, first="left", count=None):
-    """res_high_po of w = 0.35 um as horizontal bars of equal length stacked down from top,
-    joined in series by local interconnect at alternate ends. The first terminal is bar 0's
+def resistor(canvas, x, top, length, first="left", count=None, width=RESISTOR_WIDTH):
+    """res_high_po of w = 0.35 um, or of width nm, as horizontal bars of equal length stacked down
+    from top, joined in series by local interconnect at alternate ends. The first terminal is bar 0's
     head on the side first, the last is on the same side for an even count of bars.
     Returns both terminal heads and the outline."""
     count = count or -(-nm(length) // RESISTOR_BAR_MAX)
     bar = snap(nm(length) / count)
+    pitch = RESISTOR_PITCH + width - RESISTOR_WIDTH
     heads = []
     for index in range(count):
-        y2 = top - index * RESISTOR_PITCH
-        y1 = y2 - RESISTOR_WIDTH
+        y2 = top - index * pitch
+        y1 = y2 - width
         canvas.box("polyres", x, y1, x + bar, y2)
         canvas.box("poly", x - RESISTOR_HEAD, y1, x + bar + RESISTOR_HEAD, y2)
         pair = {"left": (x - RESISTOR_HEAD, y1, x, y2), "right": (x + bar, y1, x + bar + RESISTOR_HEAD, y2)}
         for head in pair.values():
             middle = (head[0] + head[2]) / 2
-            canvas.box("licon", middle - RESISTOR_SLOT / 2, y1 + 80, middle + RESISTOR_SLOT / 2, y2 - 80)
+            # one slot across the head, the most that fits at w = 0.69 um as well
+            canvas.box("licon", middle - RESISTOR_SLOT / 2, y1 + width / 2 - 95, middle + RESISTOR_SLOT / 2,
+                       y1 + width / 2 + 95)
             canvas.box("li", *head)
         heads.append(pair)
 
@@ -270,7 +275,7 @@ def resistor(canvas, x, top, length, first="left", count=None):
         canvas.box("li", upper[0], lower[1], upper[2], upper[3])
         side = "left" if side == "right" else "right"
 
-    bottom = min(top - (count - 1) * RESISTOR_PITCH - RESISTOR_WIDTH - 200, top + 200 - RPM_WIDTH)
+    bottom = min(top - (count - 1) * pitch - width - 200, top + 200 - RPM_WIDTH)
     outline = (x - RESISTOR_HEAD - 200, bottom, x + bar + RESISTOR_HEAD + 200, top + 200)
     canvas.box("rpm", *outline)
     canvas.box("psdm", outline[0] + 75, outline[1] + 75, outline[2] - 75, outline[3] - 75)
@@ -338,7 +343,8 @@ class Row:
     islands (place = "over") or below them ("below"); gate bars are on top, with a met1 riser
     to a met2 level above each bar."""
 
-    def __init__(self, canvas, wiring, kind, x1, x2, y0, nets, gates, place="over", height=0, rail=None):
+    def __init__(self, canvas, wiring, kind, x1, x2, y0, nets, gates, place="over", height=0, rail=None,
+                 shared=None, gate_shared=None):
         self.canvas, self.wiring, self.kind = canvas, wiring, kind
         self.x1, self.x2, self.y0 = x1, x2, y0
         self.rail = rail or ("VSS" if kind.startswith("nfet") else "VDD")
@@ -355,6 +361,11 @@ class Row:
         self.height = height
         bar_top = self.top + GATE_GAP + BAR
         self.gate_levels = {net: bar_top + 500 + index * LEVEL_PITCH for index, net in enumerate(gates)}
+        # put each shared net on its owner's level, where the two buses must stay apart
+        for net, owner in (shared or {}).items():
+            self.levels[net] = self.levels[owner]
+        for net, owner in (gate_shared or {}).items():
+            self.gate_levels[net] = self.gate_levels[owner]
         self.y1 = bar_top + 500 + max(len(gates) - 1, 0) * LEVEL_PITCH + BUS / 2 + CLEAR + TAP
 
     def add(self, x, w, l, columns, gates, tie=False):
@@ -436,3 +447,33 @@ def nm(value):
 
 def centre_of(box):
     return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
+def row_nets(specs, rail):
+    """Source and drain nets, then gate nets, of the islands in specs, each once and the rail first."""
+    columns = [rail] + [net for spec in specs if spec[0] not in ("dummy", "space") for net in spec[2]]
+    gates = [spec[3] for spec in specs if spec[0] not in ("dummy", "space")]
+    return list(dict.fromkeys(columns)), list(dict.fromkeys(gates))
+
+
+# Ports and output
+
+def edge_pins(canvas, wiring, top=(), bottom=()):
+    """Run each net's met3 trunk to the cell's top or bottom edge and pin it there."""
+    box = canvas.cell.bbox()
+    for net in top:
+        x = wiring.trunks[net]
+        trunk(canvas, x, min(wiring.landings[net]), box.top)
+        canvas.pin("met3", net, x - TRUNK / 2, box.top - 2 * TRUNK, x + TRUNK / 2, box.top)
+    for net in bottom:
+        x = wiring.trunks[net]
+        trunk(canvas, x, box.bottom, max(wiring.landings[net]))
+        canvas.pin("met3", net, x - TRUNK / 2, box.bottom, x + TRUNK / 2, box.bottom + 2 * TRUNK)
+
+
+def write_cell(canvas, default):
+    """Write the cell to the path on the command line, or to default, and print its size."""
+    path = sys.argv[1] if len(sys.argv) > 1 else default
+    canvas.write(path)
+    box = canvas.cell.bbox()
+    print(f"layout: wrote {path}, {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")

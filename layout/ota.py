@@ -1,12 +1,11 @@
 """Drawn OTA core"""
 
 import math
-import sys
 
 from devices import (BAR, CLEAR, GATE_GAP, ISLAND_GAP, LEVEL_PITCH, LVT_GAP, RESISTOR_HEAD, SD, TAP, TRUNK,
-                     TRUNK_PITCH, VIA3, WELL, WELL_GAP, Canvas, Row, Wiring, bus, centre_of, centres, extent,
-                     head_contact, implant, islands, mim, mos, nm, resistor, ring, snap, stack, trunk, via1,
-                     via2, via3)
+                     TRUNK_PITCH, VIA3, WELL, WELL_GAP, Canvas, Row, Wiring, bus, centre_of, centres, edge_pins,
+                     extent, head_contact, implant, islands, mim, mos, nm, resistor, ring, snap, stack, trunk, via1,
+                     via2, via3, write_cell)
 
 # Sizes that a designer would change (um), each as its device in ip/ota.spice
 
@@ -369,26 +368,15 @@ def build():
     wiring.finish()
 
     # pin the ports at the cell's top and bottom edges and label the nets that the benches probe
-    box = canvas.cell.bbox()
-    for net in ("VB1", "VDD", "INP", "INN", "VB4"):
-        x = trunks[net]
-        trunk(canvas, x, min(wiring.landings[net]), box.top)
-        canvas.pin("met3", net, x - TRUNK / 2, box.top - 2 * TRUNK, x + TRUNK / 2, box.top)
-    for net in ("VSS", "EN_OTA", "EN_OUT", "VB3", "OUT", "VB2"):
-        x = trunks[net]
-        trunk(canvas, x, box.bottom, max(wiring.landings[net]))
-        canvas.pin("met3", net, x - TRUNK / 2, box.bottom, x + TRUNK / 2, box.bottom + 2 * TRUNK)
+    edge_pins(canvas, wiring, top=("VB1", "VDD", "INP", "INN", "VB4"),
+              bottom=("VSS", "EN_OTA", "EN_OUT", "VB3", "OUT", "VB2"))
     for net, row in (("v1", stage_n), ("v2", mirror), ("v3", stage_n), ("v4", stage_n), ("d1", stage_n)):
         canvas.label("met2", net, trunks[net], row.levels[net])
     return canvas, core, top
 
 
 def main():
-    path = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ota.gds"
-    canvas, core, top = build()
-    canvas.write(path)
-    box = canvas.cell.bbox()
-    print(f"layout: wrote {path}, {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+    write_cell(build()[0], "build/layout/ota.gds")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,8 @@
 """Drawn bootstrapped sampler"""
 
-import sys
-
-from devices import (BAR, BUS, CLEAR, GATE_GAP, ISLAND_GAP, LEVEL_PITCH, SD, TAP, TRUNK, TRUNK_PITCH, WELL,
-                     WELL_GAP, Canvas, Row, Wiring, extent, implant, islands, mim, mos, nm, stack, tap_strip, trunk,
-                     via1, via2, via3)
+from devices import (BAR, BUS, CLEAR, GATE_GAP, ISLAND_GAP, LEVEL_PITCH, SD, TAP, TRUNK_PITCH, WELL, WELL_GAP, Canvas,
+                     Row, Wiring, edge_pins, extent, implant, islands, mim, mos, nm, stack, tap_strip, via1, via2,
+                     via3, write_cell)
 
 # Sizes that a designer would change (um), each as its device in ip/sampler.spice
 
@@ -194,24 +192,14 @@ def build():
 
     # pin the ports: the supplies, SMP and REFIN on met3 trunks, VHOLD on the top plate
     box = canvas.cell.bbox()
-    for net in ("SMP", "VSS", "REFIN"):
-        x = trunks[net]
-        trunk(canvas, x, box.bottom, max(wiring.landings[net]))
-        canvas.pin("met3", net, x - TRUNK / 2, box.bottom, x + TRUNK / 2, box.bottom + 2 * TRUNK)
-    x = trunks["VDD"]
-    trunk(canvas, x, min(wiring.landings["VDD"]), box.top)
-    canvas.pin("met3", "VDD", x - TRUNK / 2, box.top - 2 * TRUNK, x + TRUNK / 2, box.top)
+    edge_pins(canvas, wiring, top=("VDD",), bottom=("SMP", "VSS", "REFIN"))
     y = (plate[1] + plate[3]) / 2
     canvas.pin("met4", "VHOLD", plate[2] - 1000, y - 1000, box.right, y + 1000)
     return canvas
 
 
 def main():
-    path = sys.argv[1] if len(sys.argv) > 1 else "build/layout/sampler.gds"
-    canvas = build()
-    canvas.write(path)
-    box = canvas.cell.bbox()
-    print(f"layout: wrote {path}, {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+    write_cell(build(), "build/layout/sampler.gds")
 
 
 if __name__ == "__main__":

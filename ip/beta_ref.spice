@@ -69,14 +69,4 @@ Xms4 kick enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 Xmpd1 gp EN_BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmpd2 gn enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads
-Cw_enb enb VSS 2f
-Cw_gp gp VSS 2f
-Cw_gn gn VSS 2f
-Cw_src src VSS 2f
-Cw_rsm rsm VSS 2f
-Cw_kick kick VSS 2f
-Cw_en EN_BIAS VSS 10f
-Cw_iref IREF VSS 10f
-
 .ends beta_ref

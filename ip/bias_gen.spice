@@ -30,7 +30,8 @@ Xmns2d VB2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=7.22 l=8 nf=1 ad=2.0938 as=2.0
 * W/L 4.1), to match MPB3. A single long device of that area would lower VB1 by 12 to 21 mV,
 * because the PMOS threshold grows with length, while 2 um fingers keep VB1 within 1 mV at every
 * corner. 6.2 rather than 6 um makes up for the body effect of the upper rows. The cascode stays
-* at 10/0.5, because its mismatch moves the tail current by under 0.05%.
+* at 10/0.5, because its mismatch moves the tail current by under 0.05%. The VB2-gated cascodes and
+* the VB2 replica are drawn in 5/0.5 fingers, MPC5 in one 4/0.5 finger.
 Xmpb1a x1 VB1 x1a VDD sky130_fd_pr__pfet_01v8 w=6.2 l=2 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
 Xmpb1b x1 VB1 x1a VDD sky130_fd_pr__pfet_01v8 w=6.2 l=2 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
 Xmpb1c x1 VB1 x1a VDD sky130_fd_pr__pfet_01v8 w=6.2 l=2 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
@@ -43,15 +44,18 @@ Xmpb1i x1b VB1 VDD VDD sky130_fd_pr__pfet_01v8 w=6.2 l=2 nf=1 ad=1.798 as=1.798 
 Xmpb1j x1b VB1 VDD VDD sky130_fd_pr__pfet_01v8 w=6.2 l=2 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
 Xmpb1k x1b VB1 VDD VDD sky130_fd_pr__pfet_01v8 w=6.2 l=2 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
 Xmpb1l x1b VB1 VDD VDD sky130_fd_pr__pfet_01v8 w=6.2 l=2 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
-Xmpc1 VB1 VB2 x1 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xmpc1a VB1 VB2 x1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xmpc1b VB1 VB2 x1 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * VB2 replica cascode
 * The divider gives MPQ2 a VSG of (VDD-VB2)/1.38, so x2 sits 0.38 VSG, less the body-effect shift, below VDD.
 * That holds the OTA source device at 0.31 to 0.33 V over corners, where an IR drop from IREF would follow
 * its PTAT part and spread by about 0.1 V.
-Xmpd2 VB2 VB2 x2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xmpd2a VB2 VB2 x2 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xmpd2b VB2 VB2 x2 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * same geometry as MPD2, so the body effect is the only difference
-Xmpq2 x2 tap2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xmpq2a x2 tap2 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xmpq2b x2 tap2 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 400 kohm keeps the divider at about 3.5 uA
 Xr2a VDD tap2 VSS sky130_fd_pr__res_high_po w=0.35 l=290
 Xr2b tap2 VB2 VSS sky130_fd_pr__res_high_po w=0.35 l=110
@@ -70,10 +74,14 @@ Xmpb3i x3b VB1 VDD VDD sky130_fd_pr__pfet_01v8 w=6.2 l=2 nf=1 ad=1.798 as=1.798 
 Xmpb3j x3b VB1 VDD VDD sky130_fd_pr__pfet_01v8 w=6.2 l=2 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
 Xmpb3k x3b VB1 VDD VDD sky130_fd_pr__pfet_01v8 w=6.2 l=2 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
 Xmpb3l x3b VB1 VDD VDD sky130_fd_pr__pfet_01v8 w=6.2 l=2 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
-Xmpc3 VB4 VB2 x3 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 7.5 uA, the VB3 replica and its divider
-Xmpb4 x4 VB1 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xmpc4 VB3 VB2 x4 VDD sky130_fd_pr__pfet_01v8 w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+Xmpc3a VB4 VB2 x3 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xmpc3b VB4 VB2 x3 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 7.5 uA, the VB3 replica and its divider; MPB4 is 12/2 in two fingers
+Xmpb4a x4 VB1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xmpb4b x4 VB1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xmpc4a VB3 VB2 x4 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xmpc4b VB3 VB2 x4 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xmpc4c VB3 VB2 x4 VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 2.5 uA for the wake clock
 Xmpb5 x5 VB1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 Xmpc5 IOSC VB2 x5 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -113,30 +121,5 @@ Xmpd_vb2 VB2 EN_BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218
 Xmnd_vb3 VB3 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmnd_vb4 VB4 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmnd_in IREF enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire loads
-Cw_enb enb VSS 2f
-Cw_x1 x1 VSS 2f
-Cw_x1a x1a VSS 2f
-Cw_x1b x1b VSS 2f
-Cw_x2 x2 VSS 2f
-Cw_tap2 tap2 VSS 2f
-Cw_x3 x3 VSS 2f
-Cw_x3a x3a VSS 2f
-Cw_x3b x3b VSS 2f
-Cw_x4 x4 VSS 2f
-Cw_x5 x5 VSS 2f
-Cw_y0 y0 VSS 2f
-Cw_y0a y0a VSS 2f
-Cw_y0b y0b VSS 2f
-Cw_x3n x3n VSS 2f
-Cw_tap3 tap3 VSS 2f
-Cw_en EN_BIAS VSS 10f
-Cw_iref IREF VSS 10f
-Cw_vb1 VB1 VSS 10f
-Cw_vb2 VB2 VSS 10f
-Cw_vb3 VB3 VSS 10f
-Cw_vb4 VB4 VSS 10f
-Cw_iosc IOSC VSS 10f
 
 .ends bias_gen

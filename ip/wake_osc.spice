@@ -12,12 +12,15 @@ Xmninv enb OSC_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 * series switch, so no IOSC flows while stopped
 Xmnen IOSC OSC_EN gi VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1.25 uA/um at 2.5 uA, every copy below is 1:1
+* The PMOS copies are drawn as 2/2 fingers, two to a device and one for Xmpl2.
 Xmni gi gi VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmnm gpi gi VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmpi gpi gpi VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmpia gpi gpi VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmpib gpi gpi VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ramp on the timing capacitor
-Xmpc nc gpi VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmpca nc gpi VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmpcb nc gpi VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmpcs vc q nc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmnd nd gi VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmnds vc q nd VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -27,7 +30,8 @@ Xmnrst vc enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 
 * switched threshold
 * IOSC through Rlo and Rhi gives 0.5 V while charging, Rhi shorted gives 0.25 V while discharging
-Xmpr vref gpi VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmpra vref gpi VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmprb vref gpi VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * about 100 kohm, trimmed for 4 MHz with the loop delay included
 Xrhi vref vmid VSS sky130_fd_pr__res_high_po w=0.35 l=99
 Xrlo vmid VSS VSS sky130_fd_pr__res_high_po w=0.35 l=99
@@ -35,7 +39,8 @@ Xmnh vref q vmid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 
 * comparator
 * lvt pair, so the 0.2 to 0.75 V input range leaves the tail saturated at 1.62 V and -40 C
-Xmpt tail gpi VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmpta tail gpi VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmptb tail gpi VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmpa na vc tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmpb co vref tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xmnla na na VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -60,24 +65,5 @@ Xmnb4 WCLK wn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * power-down
 Xmpd_gpi gpi OSC_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmnd_gi gi enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire loads
-Cw_enb enb VSS 2f
-Cw_gi gi VSS 2f
-Cw_gpi gpi VSS 2f
-Cw_nc nc VSS 2f
-Cw_nd nd VSS 2f
-Cw_vc vc VSS 2f
-Cw_vref vref VSS 2f
-Cw_vmid vmid VSS 2f
-Cw_tail tail VSS 2f
-Cw_na na VSS 2f
-Cw_co co VSS 2f
-Cw_c2 c2 VSS 2f
-Cw_q q VSS 2f
-Cw_wn wn VSS 2f
-Cw_en OSC_EN VSS 10f
-Cw_iosc IOSC VSS 10f
-Cw_wclk WCLK VSS 10f
 
 .ends wake_osc

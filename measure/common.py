@@ -65,3 +65,28 @@ def print_figures(bench, columns, figures):
         sys.exit(f"{bench}: {error}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+
+
+def last_entry(time, values, start, final, band):
+    """Seconds from start to where values last enters final +- band, interpolated on the edge crossed.
+
+    0 where values stays inside the band from start on, None where it is still outside at the end.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    after = time >= start
+    t, v = time[after], values[after]
+    if t.size == 0 or t[0] > start:
+        t = np.insert(t, 0, start)
+        v = np.insert(v, 0, np.interp(start, time, values))
+    outside = np.flatnonzero(np.abs(v - final) > band)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == t.size - 1:
+        return None
+
+    # interpolate on the edge that was crossed
+    edge = final + band if v[last] > final else final - band
+    share = (edge - v[last]) / (v[last + 1] - v[last])
+    return float(t[last] + share * (t[last + 1] - t[last]) - start)

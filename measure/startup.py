@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from measure.common import print_figures
+from measure.common import last_entry, print_figures
 
 # IREF that beta_ref delivers into bias_gen at typical
 DESIGN_IREF = 5e-6
@@ -50,51 +50,44 @@ def ramp_end(time, vdd):
     return top + (1 - RAMP_TOP) * final / slope
 
 
-def lower_bound(simulated, reason):
-    """The time simulated after the ramp, reported as a lower bound of the start-up time."""
-    print(f"startup: {reason}, so time_us is the {simulated * 1e6:.4g} us simulated after the ramp, "
+def lower_bound(simulated, reason, bench, event):
+    """The time simulated after the event, reported as a lower bound of the start-up time."""
+    print(f"{bench}: {reason}, so time_us is the {simulated * 1e6:.4g} us simulated after {event}, "
           "a lower bound", file=sys.stderr)
     return float(simulated)
 
 
-def startup_time(time, vdd, iref, design=DESIGN_IREF):
-    """Time in seconds from the ramp end to where |IREF| last enters the band about its final value.
+def settling(time, iref, start, design, bench, event):
+    """Seconds from start, the end of the ramp or an enable edge, to where |IREF| last enters the band
+    about its final value, and the final current in amperes.
 
     A reference that never enters the band, or settles below half its design value, has no start-up
-    time, and gets the time simulated after the ramp instead, so that its row fails.
+    time, and gets the time simulated after start instead, so that its row fails.
     """
     time = np.asarray(time, dtype=float)
     current = np.abs(np.asarray(iref, dtype=float))
-    start = ramp_end(time, np.asarray(vdd, dtype=float))
     simulated = time[-1] - start
     if simulated < LEAST_HOLD:
-        raise ValueError(f"the record ends {simulated * 1e6:.3g} us after the ramp, "
+        raise ValueError(f"the record ends {simulated * 1e6:.3g} us after {event}, "
                          f"less than the {LEAST_HOLD * 1e6:g} us that a dead reference needs to fail its row")
 
     # final value and the design floor
     final = float(np.mean(current[time >= time[-1] - FINAL_WINDOW]))
     if final < 0.5 * design:
-        return lower_bound(simulated, f"IREF settles at {final * 1e6:.3g} uA, "
-                                      f"below half the design value of {design * 1e6:g} uA")
+        reason = f"IREF settles at {final * 1e6:.3g} uA, below half the design value of {design * 1e6:g} uA"
+        return lower_bound(simulated, reason, bench, event), final
 
-    # last entry into the band after the ramp end
-    after = time >= start
-    t, i = time[after], current[after]
-    if t[0] > start:
-        t = np.insert(t, 0, start)
-        i = np.insert(i, 0, np.interp(start, time, current))
-    error = np.abs(i - final) - BAND * final
-    outside = np.flatnonzero(error > 0)
-    if outside.size == 0:
-        return 0.0
-    last = outside[-1]
-    if last == t.size - 1:
-        return lower_bound(simulated, "IREF never enters the band about its final value")
+    # last entry into the band after start
+    found = last_entry(time, current, start, final, BAND * final)
+    if found is None:
+        return lower_bound(simulated, "IREF never enters the band about its final value", bench, event), final
+    return found, final
 
-    # interpolate on the edge that was crossed
-    edge = final * (1 + BAND) if i[last] > final else final * (1 - BAND)
-    share = (edge - i[last]) / (i[last + 1] - i[last])
-    return float(t[last] + share * (t[last + 1] - t[last]) - start)
+
+def startup_time(time, vdd, iref, design=DESIGN_IREF):
+    """Time in seconds from the ramp end to where |IREF| last enters the band about its final value."""
+    start = ramp_end(np.asarray(time, dtype=float), np.asarray(vdd, dtype=float))
+    return settling(time, iref, start, design, "startup", "the ramp")[0]
 
 
 def main():

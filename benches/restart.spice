@@ -26,6 +26,9 @@ xota vdd 0 0 0 vb1 vb2 vb3 vb4 inp out out ota
 chold inp 0 5p
 cload out 0 4.7n
 
+* held node and VREF where the power-down left them
+.ic v(inp)=0.9 v(out)=0.9
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -88,11 +88,15 @@ $(BUILD)/seq/gate.vvp: $(SEQ_BENCH) $(BUILD)/wake_seq.v
 	@iverilog -g2012 -Wno-timescale -DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY=#1 \
 	  -s wake_seq_tb -o $@ $(SEQ_BENCH) $(BUILD)/wake_seq.v $(CELL_VERILOG)
 
-# Drawn OTA core
-# Always rebuilt, because a planted fault patches the script and then runs this target.
+# Drawn blocks
+# Always rebuilt, because a planted fault patches a script and then runs this target.
+BLOCKS := ota sampler beta_ref bias_gen wake_osc
+
 layout:
 	@mkdir -p $(BUILD)/layout
-	@$(PYTHON_EXE) layout/ota.py $(BUILD)/layout/ota.gds
+	@for block in $(BLOCKS); do \
+	  $(PYTHON_EXE) layout/$$block.py $(BUILD)/layout/$$block.gds; \
+	done
 
 # Run both and sum the figures
 # A run that stops without its summary line fails the target.

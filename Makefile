@@ -154,10 +154,12 @@ test: all
 # Sign-off of every configuration, then the open items
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Each configuration's wall and CPU time is printed after its verdict.
 signoff: all
 	@for config in $(CONFIGS); do \
 	  echo "signoff: running $$config"; \
-	  signoff run $$config || exit 1; \
+	  TIMEFORMAT="signoff: $$config took %R s of wall time, %U s user and %S s system CPU"; \
+	  time signoff run $$config || exit 1; \
 	done
 	@echo "signoff: open items in signoff/pending"
 	@cat signoff/pending
@@ -170,9 +172,11 @@ wake: all
 	@PYTHONPATH=$(CURDIR) $(PYTHON) doc/plots/wake_plot.py build/signoff/tough_hold.sim.wake/spec/wake/tt_cload_4.7n_esr_5m/wake.dat build/wake_tt.png
 	@echo "wake: plot in build/wake_tt.png"
 
-# Picture of the drawn OTA with its size; doc/plots/ota_layout.png is a copy of it
+# Pictures of the drawn OTA and of the four leaf blocks with their sizes; doc/plots/ota_layout.png
+# and doc/plots/blocks_layout.png are copies of them
 layout-plot: layout
 	@$(PYTHON_EXE) doc/plots/layout_plot.py $(BUILD)/layout/ota.gds $(BUILD)/ota_layout.png
+	@$(PYTHON_EXE) doc/plots/blocks_layout_plot.py $(BUILD)/layout $(BUILD)/blocks_layout.png
 
 # Corner crossings outside CI
 # Each bench runs once at each crossing through signoff sim, four simulations at a time.

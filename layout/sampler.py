@@ -1,8 +1,7 @@
 """Drawn bootstrapped sampler"""
 
-from devices import (BAR, BUS, CLEAR, GATE_GAP, ISLAND_GAP, LEVEL_PITCH, SD, TAP, TRUNK_PITCH, WELL, WELL_GAP, Canvas,
-                     Row, Wiring, edge_pins, extent, implant, islands, mim, mos, nm, stack, tap_strip, via1, via2,
-                     via3, write_cell)
+from devices import (BAR, GATE_GAP, ISLAND_GAP, SD, TAP, WELL, WELL_GAP, Canvas, centre_of, implant, mim, mos, nm, ring,
+                     stack, tap_strip, via1, via2, write_cell)
 
 # Sizes that a designer would change (um), each as its device in ip/sampler.spice
 
@@ -14,187 +13,319 @@ DELAY_LENGTH = 1        # XMinv2p to XMinv4n
 NARROW_WIDTH = 0.42     # the other nfets, XMnand1p, XMnand2p, XMxa and XMxu
 WIDE_WIDTH = 0.84       # the other pfets
 
+# Drawing (nm)
+
+STRAP = 400             # gate straps of the switch and its dummy
+TAP_GAP = 300           # tap to diffusion, and between logic islands
+LINE = 200              # li, met1 and met2 wires
+WIDE_LINE = 300         # met3 wires
+PLATE_GAP = 1400        # other met3 to a MIM capacitor
+TRACK_PITCH = 400       # met1 tracks between the logic rows
+
+
+def line(canvas, layer, x1, y1, x2, y2, width=LINE):
+    """A straight wire between two points on one axis."""
+    half = width / 2
+    canvas.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def path(canvas, layer, points, width=LINE):
+    for start, end in zip(points, points[1:]):
+        line(canvas, layer, *start, *end, width)
+
+
+def rise_to_met3(canvas, point):
+    via1(canvas, *point)
+    via2(canvas, *point)
+
 
 def build():
     canvas = Canvas("sampler")
-    wiring = Wiring(canvas)
-    margin = TAP + CLEAR
     short, delay = nm(0.15), nm(DELAY_LENGTH)
     narrow, wide = nm(NARROW_WIDTH), nm(WIDE_WIDTH)
+    switch_width = nm(SWITCH_WIDTH)
 
-    # size the core on the nfet row: the phase logic at the left, the bootstrap nfets at the right
-    logic_n = [
-        (narrow, short, ["SMPB", "VSS", "DIS"], "SMP"),         # XMinv1n XMnor1n
-        (narrow, short, ["DISL", "VSS"], "SMP"),                # XMnor3n
-        (narrow, short, ["ENXB", "NANDN"], "SMP"),              # XMnand1n
-        (narrow, short, ["NANDN", "VSS", "DIS"], "SMPD"),       # XMnand2n XMnor2n
-        (narrow, short, ["DISL", "VSS"], "SMPDD"),              # XMnor4n
-        (narrow, short, ["ENX", "VSS"], "ENXB"),                # XMinv5n
-        (narrow, delay, ["SMPD", "VSS"], "SMPB"),               # XMinv2n
-        (narrow, delay, ["SMPDB", "VSS"], "SMPD"),              # XMinv3n
-        (narrow, delay, ["SMPDD", "VSS"], "SMPDB"),             # XMinv4n
+    # place the core nfets in one row, tops aligned, the switch and its dummy at the right
+    # Each island has one finger, so its columns are free on the side away from its gate bar.
+    top = narrow
+    row = {}
+    x = TAP + TAP_GAP
+    for name, width, columns, gate, side in (
+            ("bgnd", narrow, ["VSS", "BB"], "DISL", "bottom"),     # XMbgnd
+            ("xd", narrow, ["X", "BB"], "ENX", "bottom"),          # XMxd
+            ("bin", narrow, ["BB", "REFIN"], "G", "top"),          # XMbin
+            ("g1", narrow, ["G", "GM"], "VDD", "top"),             # XMg1
+            ("g2", narrow, ["GM", "VSS"], "DIS", "top"),           # XMg2
+            ("sw", switch_width, ["REFIN", "VHOLD"], "G", "top"),
+            ("dum", nm(DUMMY_WIDTH), ["VHOLD", "VHOLD"], "DIS", "top")):
+        row[name] = mos(canvas, "nfet", x, top - width, width, short, columns, gate, sides={gate: side})
+        x += row[name].width + ISLAND_GAP
+    implant(canvas, "nfet", [device.box for device in row.values()])
+    column = {name: [cx for cx, _ in device.columns] for name, device in row.items()}
+    bar = {name: centre_of(list(device.bars.values())[0]) for name, device in row.items()}
+    mid = top - narrow / 2
+
+    # join BB and GM across island gaps in li
+    for left, right in (("xd", "bin"), ("g1", "g2")):
+        canvas.box("li", column[left][1] - 85, mid - 85, column[right][0] + 85, mid + 85)
+
+    # hop BB over the X column
+    for cx in (column["bgnd"][1], column["xd"][1]):
+        via1(canvas, cx, mid)
+    line(canvas, "met2", column["bgnd"][1], mid, column["xd"][1], mid)
+
+    # join the VHOLD columns
+    line(canvas, "met1", column["sw"][1], mid, column["dum"][1], mid)
+
+    # tap the row left of XMbgnd and under the row
+    floor = min(-GATE_GAP - BAR, top - switch_width) - 900
+    tap_strip(canvas, "ptap", 0, floor, TAP, top + 200)
+    canvas.box("li", TAP / 2, mid - 85, column["bgnd"][0] + 85, mid + 85)
+    right_end = row["dum"].box[2] + 400
+    tap_strip(canvas, "ptap", 0, floor - TAP, right_end, floor)
+    line(canvas, "met1", column["g2"][1], row["g2"].y, column["g2"][1], floor)
+
+    # raise the straps of the switch and its dummy by the same length, and XMbin's beside them
+    strap_top = bar["sw"][1] + BAR / 2 + STRAP
+    for name in ("bin", "sw", "dum"):
+        canvas.box("met1", bar[name][0] - 145, bar[name][1], bar[name][0] + 145, strap_top)
+
+    # join G on a band at the strap tops
+    band = strap_top - 100
+    canvas.box("met1", column["bin"][0] - 145, strap_top - 200, bar["sw"][0] + 145, strap_top)
+    via1(canvas, column["g1"][0], mid)
+    via1(canvas, column["g1"][0], band)
+    line(canvas, "met2", column["g1"][0], mid, column["g1"][0], band)
+
+    # take REFIN under the row from XMbin to the switch
+    refin_y = -600
+    for cx, device in ((column["bin"][1], row["bin"]), (column["sw"][0], row["sw"])):
+        canvas.box("met1", cx - 145, min(device.y, refin_y), cx + 145, device.y + 1)
+        via1(canvas, cx, refin_y)
+    line(canvas, "met2", column["bin"][1], refin_y, column["sw"][0], refin_y)
+
+    # place XMxu, XMtg and XMchg in the BT well, XMxu's X column over XMxd's
+    # XMtg's X bar faces down, away from the G bars of XMchg and XMxu, which face up and join.
+    well_y = strap_top + 1200
+    xu = mos(canvas, "pfet", row["xd"].x, well_y + wide - narrow, narrow, short, ["X", "BT"], "G")
+    pair = mos(canvas, "pfet", row["bin"].x, well_y, wide, short, ["G", "BT", "VDD"], ["X", "G"],
+               sides={"X": "bottom", "G": "top"})
+    implant(canvas, "pfet", [xu.box, pair.box])
+    tap_x = pair.box[2] + TAP_GAP
+    tap_strip(canvas, "ntap", tap_x, well_y, tap_x + TAP, well_y + wide)
+    well = canvas.box("nwell", xu.x - WELL, well_y - WELL, tap_x + TAP + WELL, well_y + wide + WELL)
+    g_bar = pair.bars["G"]
+    canvas.box("met1", xu.bars["G"][0], g_bar[1], g_bar[2], g_bar[3])
+    g_x, bt_x, vdd_x = [cx for cx, _ in pair.columns]
+    canvas.box("met1", g_x - 145, well_y + wide, g_x + 145, g_bar[3])
+
+    # run X up from XMxd through XMxu to XMtg's bar
+    x_riser = column["xd"][0]
+    x_bar = pair.bars["X"]
+    line(canvas, "met1", x_riser, top, x_riser, xu.y)
+    line(canvas, "met1", x_riser, centre_of(x_bar)[1], x_bar[0], centre_of(x_bar)[1])
+
+    # drop G from XMtg to the band
+    via1(canvas, g_x, well_y + 200)
+    via1(canvas, g_x, band)
+    line(canvas, "met2", g_x, well_y + 200, g_x, band)
+
+    # join BT and stack it to met4 at the tap
+    bt_y = well_y + wide - narrow / 2
+    tap_middle = tap_x + TAP / 2
+    for cx in (xu.columns[1][0], bt_x):
+        via1(canvas, cx, bt_y)
+    line(canvas, "met2", xu.columns[1][0], bt_y, tap_middle, bt_y)
+    stack(canvas, tap_middle, bt_y, 4)
+
+    # feed VDD to XMchg and to XMg1's gate under the well
+    vdd_y = well_y - 350
+    g1_bar = row["g1"].bars["VDD"]
+    vdd_drop = g1_bar[2] + 200
+    canvas.box("met1", g1_bar[0], g1_bar[1], vdd_drop + 145, g1_bar[3])
+    via1(canvas, vdd_drop, bar["g1"][1])
+    line(canvas, "met1", vdd_x, well_y, vdd_x, vdd_y)
+    via1(canvas, vdd_x, vdd_y)
+    via1(canvas, vdd_drop, vdd_y)
+    line(canvas, "met2", vdd_drop, bar["g1"][1], vdd_drop, vdd_y)
+
+    # run DIS over the band from XMg2 to the dummy's strap
+    dis_y = strap_top + 400
+    via1(canvas, *bar["g2"])
+    via1(canvas, bar["dum"][0], strap_top - 160)
+    path(canvas, "met2", [bar["g2"], (bar["g2"][0], dis_y), (bar["dum"][0], dis_y),
+                          (bar["dum"][0], strap_top - 160)])
+
+    # place XMxa in a VDD ring of its own left of the BT well
+    ring_x2 = well[0] - WELL_GAP - WELL
+    xa_x = ring_x2 - TAP - TAP_GAP - (2 * SD + short)
+    ring_y1 = centre_of(x_bar)[1] - 1200
+    xa = mos(canvas, "pfet", xa_x, ring_y1 + TAP + TAP_GAP + BAR + GATE_GAP, narrow, short, ["VDD", "X"], "ENX",
+             sides={"ENX": "bottom"})
+    implant(canvas, "pfet", [xa.box])
+    ring_x1 = xa_x - TAP_GAP - TAP
+    ring_y2 = xa.y + narrow + TAP_GAP + TAP
+    ring(canvas, "ntap", ring_x1, ring_y1, ring_x2, ring_y2)
+    canvas.box("nwell", ring_x1 - WELL, ring_y1 - WELL, ring_x2 + WELL, ring_y2 + WELL)
+    xa_mid = xa.y + narrow / 2
+    canvas.box("li", ring_x1 + TAP / 2, xa_mid - 85, xa.columns[0][0] + 85, xa_mid + 85)
+    via1(canvas, xa.columns[1][0], xa_mid)
+    via1(canvas, x_riser, xa_mid)
+    line(canvas, "met2", xa.columns[1][0], xa_mid, x_riser, xa_mid)
+
+    # place the bootstrap capacitor above the well and run BB up to its plate
+    # The BB riser keeps to the well gap, clear of the X column.
+    bb_x = ring_x2 + WELL + 600
+    boot_y = bt_y + 350 + PLATE_GAP
+    plate = mim(canvas, ring_x1 + 2000, boot_y, nm(BOOT_SIDE))
+    via2(canvas, column["bgnd"][1], mid)
+    path(canvas, "met3", [(column["bgnd"][1], mid), (bb_x, mid), (bb_x, boot_y)], WIDE_LINE)
+    canvas.box("met4", tap_middle - 200, bt_y, tap_middle + 200, boot_y + 1000)
+
+    # place the phase logic above the capacitor, pfets in a VDD ring under the nfets
+    # Each island has one gate net, its bars facing the channel between the rows, where a met2 riser joins
+    # the p and n bars and lands on a met1 track of the net.
+    logic = [
+        # p columns, n columns, gates, length, p width, gate risers from the island's left edge
+        (["ENX", "VDD"], ["ENX", "VSS"], ["ENXB"], short, wide, [640]),                 # XMinv5p XMinv5n
+        (["DISL", "NOR2"], ["DISL", "VSS"], ["SMPDD"], short, wide, [640]),             # XMnor4p XMnor4n
+        (["NOR2", "VDD"], ["VSS", "DISL"], ["SMP"], short, wide, [90]),                 # XMnor3p XMnor3n
+        (["ENXB", "VDD"], ["ENXB", "NANDN"], ["SMP"], short, narrow, [640]),            # XMnand1p XMnand1n
+        (["VDD", "ENXB"], ["NANDN", "VSS"], ["SMPD"], short, narrow, [90]),             # XMnand2p XMnand2n
+        (["SMPDD", "VDD"], ["SMPDD", "VSS"], ["SMPDB"], delay, wide, [800]),            # XMinv4p XMinv4n
+        (["SMPDB", "VDD", "SMPD"], ["SMPDB", "VSS", "SMPD"], ["SMPD", "SMPB"], delay, wide,
+         [800, 2090]),                                                                  # XMinv3 XMinv2
+        (["SMPB", "VDD", "NOR1"], ["SMPB", "VSS", "DIS"], ["SMP", "SMP"], short, wide, [585]),  # XMinv1 XMnor1
+        (["NOR1", "DIS"], ["VSS", "DIS"], ["SMPD"], short, wide, [90]),                 # XMnor2p XMnor2n
     ]
-    bootstrap_n = [
-        (narrow, short, ["X", "BB"], "ENX"),                    # XMxd
-        (narrow, short, ["BB", "REFIN"], "G"),                  # XMbin
-        (narrow, short, ["G", "GM"], "VDD"),                    # XMg1
-        (narrow, short, ["BB", "VSS"], "DISL"),                 # XMbgnd
-        (narrow, short, ["GM", "VSS"], "DIS"),                  # XMg2
-    ]
-    core = 2 * margin + extent(logic_n) + 1000 + extent(bootstrap_n)
+    tracks = {"SMP": 0, "ENXB": 1, "DISL": 2, "SMPD": 2, "SMPDD": 3, "SMPDB": 4, "SMPB": 4, "DIS": 4}
+    outputs = set(tracks) | {"ENX"}
+    logic_y = plate[3] + 140 + 2000
+    p_y = logic_y + TAP + 400
+    ring_top = p_y + wide + GATE_GAP + BAR + TAP_GAP
+    track_y = [ring_top + TAP + TAP_GAP + index * TRACK_PITCH for index in range(5)]
+    n_y = track_y[-1] + TRACK_PITCH + BAR + GATE_GAP
+    strip_y = n_y + narrow + 400
+    enx_riser = ring_x1 - WELL - 400
+    x = enx_riser - SD / 2
+    logic_x1 = x - TAP_GAP - TAP
+    pfets, nfets, reach, risers = [], [], {}, []
+    for p_columns, n_columns, gates, length, p_width, offsets in logic:
+        pfet = mos(canvas, "pfet", x, p_y + wide - p_width, p_width, length, p_columns, gates,
+                   sides={net: "top" for net in gates})
+        nfet = mos(canvas, "nfet", x, n_y, narrow, length, n_columns, gates, sides={net: "bottom" for net in gates})
+        pfets.append(pfet)
+        nfets.append(nfet)
 
-    # place the switch and its half-width dummy side by side right of the core, tops aligned
-    # The pair's ring shares the nfet ring's right side, and the column above it carries only REFIN and DIS.
-    switch_width, dummy_width = nm(SWITCH_WIDTH), nm(DUMMY_WIDTH)
-    switch_x2 = core + 2 * CLEAR + 2 * (2 * SD + short) + ISLAND_GAP + TAP
-    refin_y = margin + BUS / 2
-    top = refin_y + 500 + switch_width
-    x = core + CLEAR
-    switch = mos(canvas, "nfet", x, top - switch_width, switch_width, short, ["REFIN", "VHOLD"], "G")
-    x += switch.width + ISLAND_GAP
-    dummy = mos(canvas, "nfet", x, top - dummy_width, dummy_width, short, ["VHOLD", "VHOLD"], "DIS")
-    implant(canvas, "nfet", [switch.box, dummy.box])
+        # tie the rails, and take each output column towards the track of its net
+        for (cx, p_net), (_, n_net) in zip(pfet.columns, nfet.columns):
+            if p_net == "VDD":
+                canvas.box("met1", cx - 145, logic_y + TAP, cx + 145, pfet.y)
+            if n_net == "VSS":
+                canvas.box("met1", cx - 145, n_y + narrow, cx + 145, strip_y)
+            ends = [y for net, y in ((p_net, pfet.y + p_width / 2), (n_net, n_y + narrow / 2)) if net in outputs]
+            net = p_net if p_net in outputs else n_net
+            if net in tracks:
+                ends.append(track_y[tracks[net]])
+                reach.setdefault(net, []).append(cx)
+            for y in ends:
+                via1(canvas, cx, y)
+            if ends:
+                risers.append((cx, ends))
 
-    # strap G and DIS up from the bars by the same length
-    strap_y = top + GATE_GAP + BAR + 500
-    straps = {}
-    for device, net in ((switch, "G"), (dummy, "DIS")):
-        bar = device.bars[net]
-        x = (bar[0] + bar[2]) / 2
-        canvas.box("met1", x - 145, bar[1], x + 145, strap_y + BUS / 2)
-        straps[net] = x
-    wiring.via("DIS", straps["DIS"], strap_y)
-    stack(canvas, straps["G"], strap_y, 4)
+        # join each gate's bars across the channel
+        for net, offset in zip(gates, offsets):
+            gx = x + offset
+            ends = [centre_of(pfet.bars[net])[1], centre_of(nfet.bars[net])[1], track_y[tracks[net]]]
+            for bar_box in (pfet.bars[net], nfet.bars[net]):
+                canvas.box("met1", min(bar_box[0], gx - 145), bar_box[1], max(bar_box[2], gx + 145), bar_box[3])
+            for y in ends:
+                via1(canvas, gx, y)
+            line(canvas, "met2", gx, ends[0], gx, ends[1])
+            reach.setdefault(net, []).append(gx)
 
-    # take the switch's REFIN column down to its own level
-    x = switch.columns[0][0]
-    canvas.box("met1", x - 145, refin_y - BUS / 2, x + 145, switch.y)
-    wiring.via("REFIN", x, refin_y)
+        # merge the nitride cut over the two bars of the delay island
+        # Drawn apart, the two cuts would sit 0.25 um apart, under the npc spacing.
+        if len(gates) > 1:
+            for device in (pfet, nfet):
+                bars = list(device.bars.values())
+                canvas.box("npc", bars[0][0] - 20, bars[0][1] - 20, bars[-1][2] + 20, bars[-1][3] + 20)
+        x += pfet.width + TAP_GAP
+    logic_x2 = x + TAP
+    implant(canvas, "pfet", [device.box for device in pfets])
+    implant(canvas, "nfet", [device.box for device in nfets])
+    ring(canvas, "ntap", logic_x1, logic_y, logic_x2, ring_top + TAP)
+    canvas.box("nwell", logic_x1 - WELL, logic_y - WELL, logic_x2 + WELL, ring_top + TAP + WELL)
+    tap_strip(canvas, "ptap", logic_x1, strip_y, logic_x2, strip_y + TAP)
 
-    # join the VHOLD columns on met2 and rise to met4 at the column nearest the hold capacitor
-    vhold_y = top - dummy_width / 2
-    columns = [switch.columns[1][0]] + [x for x, _ in dummy.columns]
-    for x in columns[:-1]:
-        via1(canvas, x, vhold_y)
-    stack(canvas, columns[-1], vhold_y, 4)
-    canvas.box("met2", columns[0] - 160, vhold_y - 160, columns[-1] + 160, vhold_y + 160)
+    # join the series nodes in li
+    for devices, left in ((pfets, 1), (pfets, 7), (nfets, 3)):
+        first, second = devices[left], devices[left + 1]
+        y = first.y + first.w / 2
+        canvas.box("li", first.columns[-1][0] - 85, y - 85, second.columns[0][0] + 85, y + 85)
 
-    # start the nfet row low enough to share its right side with the pair's ring, and high enough
-    # for its DIS and REFIN levels to pass over that ring
-    nfet_nets = ["VSS", "SMPB", "DISL", "NANDN", "ENXB", "ENX", "SMPD", "SMPDB", "SMPDD", "BB",
-                 "X", "GM", "G", "DIS", "REFIN"]
-    ring_y2 = strap_y + BUS / 2 + CLEAR + TAP
-    lowest = margin + min(nfet_nets.index("DIS"), nfet_nets.index("REFIN")) * LEVEL_PITCH
-    row_y0 = 0 if lowest > ring_y2 else ring_y2 - lowest + LEVEL_PITCH
+    # draw the output risers, ENX's and DIS's running on down to the core, and the tracks
+    dis_x = pfets[-1].columns[1][0]
+    xd_bar = centre_of(row["xd"].bars["ENX"])
+    enx_y = xd_bar[1] - 600
+    for cx, ends in risers:
+        ends = ends + [enx_y] * (cx == enx_riser) + [dis_y] * (cx == dis_x)
+        line(canvas, "met2", cx, min(ends), cx, max(ends))
+    disl_x = logic_x1 + TAP / 2
+    reach["SMP"].append(logic_x1)
+    reach["DISL"].append(disl_x)
+    for net, xs in reach.items():
+        line(canvas, "met1", min(xs), track_y[tracks[net]], max(xs), track_y[tracks[net]])
 
-    # ring the pair, closing on the nfet ring
-    x = core if row_y0 == 0 else core - TAP
-    tap_strip(canvas, "ptap", x, 0, switch_x2, TAP)
-    if row_y0 > 0:
-        tap_strip(canvas, "ptap", x, TAP, core, row_y0)
-    tap_strip(canvas, "ptap", core, ring_y2 - TAP, switch_x2, ring_y2)
-    tap_strip(canvas, "ptap", switch_x2 - TAP, TAP, switch_x2, ring_y2 - TAP)
+    # run ENX to XMxa and XMxd
+    xa_bar = centre_of(xa.bars["ENX"])
+    via1(canvas, *xa_bar)
+    line(canvas, "met2", enx_riser, xa_bar[1], xa_bar[0], xa_bar[1])
+    via1(canvas, *xd_bar)
+    path(canvas, "met2", [(enx_riser, enx_y), (xd_bar[0], enx_y), xd_bar])
 
-    # set the trunk columns: REFIN and DIS over the pair, then the bootstrap's, then the logic's
-    trunks = {"REFIN": straps["G"] - TRUNK_PITCH, "DIS": straps["DIS"]}
-    for index, net in enumerate(["G", "BT", "X", "VDD"]):
-        trunks[net] = core - 1200 - index * TRUNK_PITCH
-    trunks["BB"] = trunks["VDD"] - 5 * TRUNK_PITCH
-    for index, net in enumerate(["DISL", "ENX", "ENXB", "SMPDD", "SMPDB", "SMPD", "SMPB", "VSS", "SMP"]):
-        trunks[net] = trunks["BB"] - (index + 1) * TRUNK_PITCH
-    wiring.trunks = trunks
+    # run DISL to XMbgnd in met3
+    disl_top = (disl_x, track_y[tracks["DISL"]])
+    bgnd_bar = centre_of(row["bgnd"].bars["DISL"])
+    for point in (disl_top, bgnd_bar):
+        rise_to_met3(canvas, point)
+    path(canvas, "met3", [disl_top, (disl_x, bgnd_bar[1]), bgnd_bar], WIDE_LINE)
 
-    # place the nfets
-    nfets = Row(canvas, wiring, "nfet", 0, core, row_y0, nfet_nets,
-                ["SMP", "SMPB", "SMPD", "SMPDB", "SMPDD", "ENXB", "ENX", "DISL", "DIS", "VDD", "G"],
-                place="below", height=narrow)
-    islands(nfets, margin, logic_n)
-    islands(nfets, core - margin - extent(bootstrap_n), bootstrap_n)
-
-    # place the pfets on VDD
-    pfets = Row(canvas, wiring, "pfet", 0, core, nfets.y1 + 800,
-                ["VDD", "SMPB", "NOR1", "NOR2", "ENXB", "DIS", "DISL", "ENX", "SMPD", "SMPDB", "SMPDD", "X"],
-                ["SMP", "SMPB", "SMPD", "SMPDB", "SMPDD", "ENXB", "ENX"], place="below", height=wide)
-    islands(pfets, margin, [
-        (wide, short, ["SMPB", "VDD", "NOR1"], "SMP"),          # XMinv1p XMnor1p
-        (wide, short, ["NOR2", "VDD"], "SMP"),                  # XMnor3p
-        (narrow, short, ["ENXB", "VDD"], "SMP"),                # XMnand1p
-        (narrow, short, ["ENXB", "VDD"], "SMPD"),               # XMnand2p
-        (wide, short, ["DIS", "NOR1"], "SMPD"),                 # XMnor2p
-        (wide, short, ["DISL", "NOR2"], "SMPDD"),               # XMnor4p
-        (wide, short, ["ENX", "VDD"], "ENXB"),                  # XMinv5p
-        (wide, delay, ["SMPD", "VDD"], "SMPB"),                 # XMinv2p
-        (wide, delay, ["SMPDB", "VDD"], "SMPD"),                # XMinv3p
-        (wide, delay, ["SMPDD", "VDD"], "SMPDB"),               # XMinv4p
-        (narrow, short, ["X", "VDD"], "ENX"),                   # XMxa
-    ])
-
-    # place the pfets on BT in a well of their own above the VDD well
-    bootstrap_pfets = [
-        (wide, short, ["VDD", "BT"], "G"),                      # XMchg
-        (wide, short, ["G", "BT"], "X"),                        # XMtg
-        (narrow, short, ["X", "BT"], "G"),                      # XMxu
-    ]
-    x = trunks["G"] + 600 - 2 * margin - extent(bootstrap_pfets)
-    bootstrap_p = Row(canvas, wiring, "pfet", x, trunks["G"] + 600, pfets.y1 + 2 * WELL + WELL_GAP,
-                      ["BT", "VDD", "G", "X"], ["G", "X"], place="below", height=wide, rail="BT")
-    islands(bootstrap_p, x + margin, bootstrap_pfets)
-
-    rows = [nfets, pfets, bootstrap_p]
-    for row in rows:
-        row.finish()
-    for row in rows[1:]:
-        canvas.box("nwell", row.x1 - WELL, row.y0 - WELL, row.x2 + WELL, row.y1 + WELL)
-
-    # land the trunks on the rows
-    spans = {
-        "SMP": [nfets, pfets], "VSS": [nfets], "SMPB": [nfets, pfets], "SMPD": [nfets, pfets],
-        "SMPDB": [nfets, pfets], "SMPDD": [nfets, pfets], "ENXB": [nfets, pfets], "ENX": [nfets, pfets],
-        "DISL": [nfets, pfets], "DIS": [nfets, pfets], "BB": [nfets], "REFIN": [nfets],
-        "VDD": [nfets, pfets, bootstrap_p], "X": [nfets, pfets, bootstrap_p], "G": [nfets, bootstrap_p],
-        "BT": [bootstrap_p],
-    }
-    for net, span in spans.items():
-        for row in span:
-            row.land(net)
-    wiring.land("DIS", strap_y)
-    wiring.land("REFIN", refin_y)
-
-    # run G from the switch to its trunk on met4, away from the hold capacitor
-    canvas.box("met4", trunks["G"] - 200, strap_y - 200, straps["G"] + 200, strap_y + 200)
-    via3(canvas, trunks["G"], strap_y)
-    wiring.extend("G", strap_y)
-
-    # place the bootstrap capacitor left of the BT well, bottom plate on the BB trunk
-    boot = nm(BOOT_SIDE)
-    plate = mim(canvas, trunks["BB"] + TRUNK_PITCH / 2 - boot, bootstrap_p.y0, boot)
-    wiring.extend("BB", plate[1] + 1000)
-
-    # strap the top plate to the BT trunk
-    y = (plate[1] + plate[3]) / 2
-    canvas.box("met4", plate[2] - 1000, y - 200, trunks["BT"] + 200, y + 200)
-    via3(canvas, trunks["BT"], y)
-    wiring.extend("BT", y)
+    # feed VDD from the logic ring to XMxa's ring in met3, and down the right to the core in met2
+    # Both drops keep 1.5 um from the capacitor's plate.
+    xa_ring = (ring_x1 + TAP / 2, ring_y2 - TAP / 2)
+    logic_ring = (ring_x1 + TAP / 2, logic_y + TAP / 2)
+    for point in (xa_ring, logic_ring):
+        rise_to_met3(canvas, point)
+    line(canvas, "met3", *xa_ring, *logic_ring, WIDE_LINE)
+    vdd_right = plate[2] + 140 + 1500
+    via1(canvas, vdd_right, logic_y + TAP / 2)
+    path(canvas, "met2", [(vdd_right, logic_y + TAP / 2), (vdd_right, vdd_y), (vdd_x, vdd_y)])
+    line(canvas, "met2", dis_x, dis_y, bar["dum"][0], dis_y)
 
     # place the hold capacitor right of the core and run VHOLD to it on met4
-    hold = nm(HOLD_SIDE)
-    plate = mim(canvas, switch_x2 + 1500, 140, hold)
-    canvas.box("met4", columns[-1] - 200, vhold_y - 200, plate[0] + 1000, vhold_y + 200)
+    vhold_x = column["dum"][1]
+    stack(canvas, vhold_x, mid, 4)
+    hold_x = max(vhold_x + 200 + PLATE_GAP, logic_x2 + 700, dis_x + 700)
+    hold = mim(canvas, hold_x, floor - TAP + 140, nm(HOLD_SIDE))
+    canvas.box("met4", vhold_x - 200, mid - 200, hold[0] + 1000, mid + 200)
 
-    # tie the bottom plate to the switch's ring
-    x = switch_x2 - TAP / 2
-    for y in (700, 1400):
-        via1(canvas, x, y)
-        via2(canvas, x, y)
-    canvas.box("met3", x - 200, 500, plate[0], 1600)
+    # tie the bottom plate to the tap strips under the core and above the logic
+    for strip_x, y in ((right_end, floor - TAP), (logic_x2, strip_y)):
+        for cx in (strip_x - 900, strip_x - 300):
+            rise_to_met3(canvas, (cx, y + TAP / 2))
+        canvas.box("met3", strip_x - 1100, y, hold[0], y + TAP)
 
-    wiring.finish()
-
-    # pin the ports: the supplies, SMP and REFIN on met3 trunks, VHOLD on the top plate
+    # pin the ports at the cell's edges
     box = canvas.cell.bbox()
-    edge_pins(canvas, wiring, top=("VDD",), bottom=("SMP", "VSS", "REFIN"))
-    y = (plate[1] + plate[3]) / 2
-    canvas.pin("met4", "VHOLD", plate[2] - 1000, y - 1000, box.right, y + 1000)
+    refin_x = column["sw"][0]
+    canvas.box("met2", refin_x - 100, box.bottom, refin_x + 100, refin_y)
+    canvas.pin("met2", "REFIN", refin_x - 100, box.bottom, refin_x + 100, box.bottom + 400)
+    canvas.pin("met1", "VSS", right_end - 2000, box.bottom, right_end - 1000, floor)
+    canvas.pin("met1", "VDD", box.left, logic_y + TAP, logic_x1 + TAP, ring_top)
+    canvas.pin("met1", "SMP", box.left, track_y[0] - 100, logic_x1 + 400, track_y[0] + 100)
+    y = (hold[1] + hold[3]) / 2
+    canvas.pin("met4", "VHOLD", hold[2] - 1000, y - 1000, box.right, y + 1000)
     return canvas
 
 

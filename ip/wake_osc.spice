@@ -24,15 +24,16 @@ Xmpcb nc gpi VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.5
 Xmpcs vc q nc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmnd nd gi VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmnds vc q nd VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* about 1 pF, bottom plate on VSS
-Xct vc VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* about 0.8 pF, bottom plate on VSS. 19.5 um rather than 22 um sets 4 MHz at tt on the drawn
+* cell, where the plate's edge, the resistor heads and the wiring add about 20% to the period.
+Xct vc VSS sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
 Xmnrst vc enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * switched threshold
 * IOSC through Rlo and Rhi gives 0.5 V while charging, Rhi shorted gives 0.25 V while discharging
 Xmpra vref gpi VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xmprb vref gpi VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* about 100 kohm, trimmed for 4 MHz with the loop delay included
+* about 100 kohm
 Xrhi vref vmid VSS sky130_fd_pr__res_high_po w=0.35 l=99
 Xrlo vmid VSS VSS sky130_fd_pr__res_high_po w=0.35 l=99
 Xmnh vref q vmid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -6,7 +6,7 @@ from devices import (CLEAR, LVT_GAP, RESISTOR_HEAD, RESISTOR_PITCH, RESISTOR_WID
 
 # Sizes that a designer would change (um), each as its device in ip/wake_osc.spice
 
-CT_SIDE = 22            # Xct
+CT_SIDE = 19.5          # Xct
 R_LENGTH = 99           # Xrhi, Xrlo
 R_BARS = 6              # bars in each of Xrhi and Xrlo
 COPY_WIDTH = 2          # Xmni, Xmnm, Xmnd, Xmpl2, and the fingers Xmpia/b, Xmpca/b, Xmpra/b, Xmpta/b

@@ -8,23 +8,35 @@ driver, the corner crossings, the sequencer's constraints, the real-number
 model and what each bench costs.
 
 The figures of the present design come from these runs, all of 2026-12-24.
-The circuits are those of commit b6163ca and have not changed since.
+The circuits are those of commit e53728b, with all five analog blocks drawn.
 
-* Run S2: ``signoff sim signoff/tough_hold.toml loop offset wake pd startup
-  step rewake load_step psrr supply_step --schematic -j 4`` on commit
-  c26f987, every block from its schematic (9 min 22 s of wall time, 2145 s
-  of CPU).
-* Run E2: ``signoff run signoff/tough_hold.toml`` on commit d1a8748, with the
-  OTA extracted from ``build/layout/ota.gds`` (wiring capacitance only) and
-  the other blocks (``beta_ref``, ``bias_gen``, ``wake_osc``, ``sampler`` and
-  the standard cells of the sequencer) from their SPICE, as the run's notes
-  list them. signoff words every figure of this configuration as "on the
-  schematic"; its notes are what tell which cells were extracted. The step
-  rows were split into unloaded and loaded rows after this run, on the same
-  runs.
-* Run A2: ``signoff run signoff/ota.toml``, the drawn core alone, on commit
-  b6163ca.
-* Run X2: ``make crossings``, with the OTA extracted as in run E2.
+* Run S3: every block from its schematic, which carries no estimated wire
+  loads once drawn. ``signoff sim signoff/tough_hold.toml loop offset wake pd
+  startup step rewake load_step psrr supply_step model --schematic -j 4`` on
+  commit 935464b (8 min of wall time, 2854 s of CPU, the ``model`` bench
+  rerun alone for 347 s), then ``signoff sim signoff/tough_hold.toml wake
+  rewake model --schematic -j 8`` and ``signoff sim`` of the ``restart`` and
+  ``bias_settle`` benches of ``signoff/beta_ref.toml`` and
+  ``signoff/bias_gen.toml`` on commit e53728b (8 min 55 s, 1929 s of CPU),
+  because the wake oscillator's Ct changed between the two and those benches
+  run the oscillator. The benches of the first command that the second did not
+  repeat hold the oscillator stopped or leave it out.
+* Run E4: ``.ci/run`` on a fresh clone of commit e53728b, with an empty HOME,
+  which runs ``signoff run`` on every configuration: ``signoff/tough_hold.toml``
+  with all five blocks extracted from their GDS (wiring capacitance only) and
+  the standard cells of the sequencer from their SPICE, and the six
+  configurations of kind analog (``ota``, ``sampler``, ``beta_ref``,
+  ``bias_gen``, ``wake_osc``), each with its one block extracted and the
+  others from their schematics. signoff words every figure of the models
+  configuration as "on the schematic"; each run's ``cells.spice`` shows the
+  extracted subcircuits.
+* Run E3: the same ``.ci/run`` on commit d0aa15a, before the wake
+  oscillator's Ct changed. Only the section Wake clock 20% slow on the drawn
+  oscillator quotes it.
+* Runs S2, E2 and A2, on the circuits of commit b6163ca with only the OTA
+  drawn (S2 every block from its schematic with estimated wire loads, E2 the
+  OTA extracted, A2 ``signoff/ota.toml``), and run X2, ``make crossings`` with
+  the OTA extracted as in run E2, are quoted where a section names them.
 * Run B: the rows of the reference driver on the first design (commit
   fb8e8e6 with the present benches and rows), ``signoff sim
   signoff/tough_hold.toml loop step load_step psrr supply_step --samples 0``,
@@ -46,15 +58,15 @@ marked "own" are the project's own.
 
    * - Row
      - Limit
-     - Schematic, run S2
-     - Extracted OTA, run E2
+     - Schematic, run S3
+     - Five blocks extracted, run E4
    * - ``phase_margin``
      - at least 50 deg
      - 59.6 deg, fast, 100 nF
      - 61.6 deg, fast, 100 nF
    * - ``gain_margin``
      - at least 6 dB
-     - 11.1 dB, fast, 100 nF
+     - 11.0 dB, fast, 100 nF
      - 11.5 dB, fast, 100 nF
    * - ``dc_gain``
      - at least 100 dB
@@ -62,32 +74,32 @@ marked "own" are the project's own.
      - 145.1 dB, fast
    * - ``unity_gain_frequency``
      - at least 150 kHz
-     - 199.2 kHz, slow
-     - 193.4 kHz, slow
+     - 199.1 kHz, slow
+     - 193.3 kHz, slow
    * - ``phase_margin_1u`` (stretch)
      - at least 45 deg
-     - 8.5 deg, fast, missed
-     - 9.6 deg, fast, missed
+     - 8.44 deg, fast, missed
+     - 9.59 deg, fast, missed
    * - ``wake_settle``
      - at most 20 us
-     - 10.88 us, slow
-     - 11.09 us, slow
+     - 9.88 us, slow
+     - 11.6 us, slow
    * - ``vref_error_tt``
      - at most 2 mV
      - 0.045 mV
-     - 0.006 mV
+     - 0.018 mV
    * - ``vref_error``
      - at most 2 mV
-     - 0.141 mV, fast
-     - 0.113 mV, fast
+     - 0.098 mV, slow
+     - 0.116 mV, slow
    * - ``active_current``
      - at most 600 uA
-     - 233.8 uA, tt
-     - 239.8 uA, tt
+     - 234.2 uA
+     - 240.2 uA
    * - ``offset_sigma``
      - at most 2.5 mV
-     - 2.23 mV, slow
-     - 1.54 mV, slow
+     - 1.80 mV, slow
+     - 1.97 mV, slow
    * - ``pd_current_tt``
      - at most 0.5 uA
      - 0.0017 uA
@@ -95,43 +107,51 @@ marked "own" are the project's own.
    * - ``pd_current_fast``
      - at most 5 uA
      - 0.440 uA
-     - 0.440 uA
+     - 0.439 uA
    * - ``pd_droop`` (stretch)
      - at most 2 mV/ms
-     - 0.057 mV/ms, fast
-     - 0.058 mV/ms, fast
+     - 0.057 mV/ms
+     - 0.058 mV/ms
    * - ``bias_startup``
      - at most 20 us
-     - 0 us
-     - 0 us
+     - 0 us, tt
+     - 0 us, tt
+   * - ``model_wake``
+     - at most 15 %
+     - 3.80 %, fast (model)
+     - 5.67 %, tt (model)
    * - ``refresh_step`` (own)
      - at most 0.5 mV
-     - 0.188 mV, fast
-     - 0.185 mV, fast
+     - 0.133 mV, tt
+     - 0.140 mV, fast
    * - ``refresh_follow`` (own)
      - at least 1.9 us
-     - 2.008 us, slow
-     - 2.008 us, slow
+     - 2.01 us, slow
+     - 2.01 us, slow
    * - ``top_settle`` (own)
      - at most 20 us
-     - 10.93 us, slow
-     - 11.36 us, slow
+     - 9.96 us, slow
+     - 11.6 us, slow
    * - ``rewake_settle`` (own)
      - at most 20 us
-     - 11.15 us, slow
-     - 11.24 us, slow
-   * - ``rewake_pd_current_tt`` and ``_fast`` (own)
-     - 0.5 uA at tt, 5 uA at fast
-     - 0.096 and 0.541 uA
-     - 0.101 and 0.546 uA
-   * - ``step_ripple`` and ``loaded_step_ripple`` (own)
+     - 10.3 us, slow
+     - 11.5 us, slow
+   * - ``rewake_pd_current_tt`` (own)
+     - at most 0.5 uA
+     - 0.096 uA
+     - 0.101 uA
+   * - ``rewake_pd_current_fast`` (own)
+     - at most 5 uA
+     - 0.541 uA
+     - 0.545 uA
+   * - ``step_ripple`` (own)
      - at most 0.05 mV
-     - 0.000002 mV, slow, 100 nF
-     - 0.000004 mV, slow, 100 nF
-   * - ``step_overshoot`` and ``loaded_step_overshoot`` (own)
+     - 0.0000023 mV, slow, 100 nF
+     - 0.0000041 mV, slow, 100 nF
+   * - ``step_overshoot`` (own)
      - at most 0.18 mV
-     - 0.099 mV, fast, 100 nF, 100 uA returned
-     - 0.082 mV, fast, 100 nF, 100 uA returned
+     - 0.082 mV, fast, 100 nF
+     - 0.062 mV, fast, 100 nF
    * - ``loaded_phase_margin`` (own)
      - at least 50 deg
      - 62.1 deg, fast, 100 nF, 100 uA drawn
@@ -142,69 +162,144 @@ marked "own" are the project's own.
      - 11.5 dB, fast, 100 nF, 100 uA drawn
    * - ``loaded_unity_gain_frequency`` (own)
      - at least 150 kHz
-     - 198.7 kHz, slow
-     - 192.9 kHz, slow
-   * - ``ugf_mismatch`` (own, 30 samples, mean less three sigma)
+     - 198.6 kHz, slow, 100 uA drawn
+     - 192.9 kHz, slow, 100 uA drawn
+   * - ``loaded_step_ripple`` (own)
+     - at most 0.05 mV
+     - 0.0000022 mV, slow, 100 nF, 100 uA returned
+     - 0.0000038 mV, slow, 100 nF, 100 uA returned
+   * - ``loaded_step_overshoot`` (own)
+     - at most 0.18 mV
+     - 0.099 mV, fast, 100 nF, 100 uA returned
+     - 0.081 mV, fast, 100 nF, 100 uA returned
+   * - ``ugf_mismatch`` (own)
      - at least 150 kHz
-     - 189.6 kHz, slow
-     - 184.1 kHz, slow
+     - 187.8 kHz, slow
+     - 181.7 kHz, slow
    * - ``buffer_current`` (own)
      - at most 270 uA
-     - 190.5 uA, tt
-     - 196.5 uA, tt
+     - 190.5 uA
+     - 196.5 uA
    * - ``load_step_peak`` (own)
      - at most 10 mV
-     - 0.81 mV, slow, 4.7 nF
-     - 0.85 mV, slow, 4.7 nF
+     - 0.807 mV, slow, 4.7 nF
+     - 0.843 mV, slow, 4.7 nF
    * - ``load_step_recovery`` (own)
      - at most 10 us
-     - 0.11 us, slow, 4.7 nF
-     - 0.11 us, slow, 4.7 nF
+     - 0.107 us, slow, 4.7 nF
+     - 0.109 us, slow, 4.7 nF
    * - ``load_step_ripple`` (own)
      - at most 0.05 mV
-     - 0.000001 mV
-     - 0.000001 mV
+     - 0.0000014 mV, slow, 100 nF
+     - 0.0000013 mV, slow, 100 nF
    * - ``psrr_100k`` (own)
      - at least 30 dB
-     - 36.4 dB, tt, 100 nF
-     - 36.7 dB, tt, 100 nF
+     - 36.3 dB, tt, 100 nF
+     - 36.8 dB, tt, 100 nF
    * - ``psrr_1m`` (own)
      - at least 30 dB
-     - 37.5 dB, slow, 4.7 nF
-     - 36.4 dB, slow, 4.7 nF
-   * - ``psrr_least`` (own, 1 kHz to 100 MHz)
+     - 38.3 dB, slow, 4.7 nF
+     - 36.2 dB, slow, 4.7 nF
+   * - ``psrr_least`` (own)
      - at least 20 dB
-     - 33.3 dB, slow, 100 nF
-     - 32.0 dB, slow, 100 nF
+     - 34.3 dB, slow, 100 nF
+     - 31.6 dB, slow, 100 nF
    * - ``supply_step_peak`` (own)
      - at most 10 mV
      - 1.49 mV, tt, 100 nF
      - 1.48 mV, tt, 100 nF
-   * - ``model_wake``
-     - at most 15 %
-     - (the model bench runs the extracted OTA)
-     - 1.69 %, fast
-   * - ``model_refresh_step`` and ``model_vref_error`` (own)
+   * - ``model_refresh_step`` (own)
      - at most 0.1 mV
-     -
-     - 0.023 mV, tt, and 0.0014 mV, fast
+     - 0.0027 mV, fast (model)
+     - 0.017 mV, tt (model)
+   * - ``model_vref_error`` (own)
+     - at most 0.1 mV
+     - 0.017 mV, fast (model)
+     - 0.0028 mV, fast (model)
    * - ``model_refresh_band`` (own)
      - at most 0.5 mV
-     -
-     - 0.194 mV, fast (model)
+     - 0.131 mV, tt (model)
+     - 0.140 mV, fast (model)
+   * - ``sampler_vref_error``
+     - at most 2 mV
+     - 0.098 mV, slow
+     - 0.083 mV, fast
+   * - ``wake_osc_settle``
+     - at most 20 us
+     - 9.88 us, slow
+     - 10.7 us, slow
+   * - ``beta_ref_startup``
+     - at most 20 us
+     - 0 us, tt
+     - 0 us, tt
+   * - ``beta_ref_restart`` (own)
+     - at most 20 us
+     - 1.08 us, slow
+     - 1.26 us, slow
+   * - ``bias_gen_ugf``
+     - at least 150 kHz
+     - 199.1 kHz, slow
+     - 199.1 kHz, slow
+   * - ``bias_gen_ugf_mismatch`` (own)
+     - at least 150 kHz
+     - 187.8 kHz, slow
+     - 185.5 kHz, slow
+   * - ``bias_gen_settle`` (own)
+     - at most 20 cycles
+     - 15.5 cycles, fast
+     - 15.6 cycles, fast
+   * - ``ota_phase_margin``
+     - at least 50 deg
+     - 59.6 deg, fast, 100 nF
+     - 61.6 deg, fast, 100 nF
    * - ``sequencer_bench``, ``sequencer_reset``, ``flow_violations`` and the
        four slack rows
      - 0, and at least 0 ns
      - (logic, see Sequencer constraints)
      - 0, 0, 0, and 24.649, 0.900, 26.277 and 0.228 ns
 
-The offset sigma reads 2.23 mV on the schematic and 1.54 mV on the extraction
-with the same seed. Thirty samples leave a wide spread on a sigma: two other
-seeds on the schematic at slow gave 1.78 and 1.97 mV (``signoff sim ...
+The drawing moves the wake-up most. The drawn oscillator runs slower than
+its schematic (see Wake clock 20% slow on the drawn oscillator), so the
+wake-up at slow reads 11.6 us extracted against 9.88 us on the schematic,
+still 8.4 us inside the limit. The sampler's drawing raises the refresh step
+from 0.133 to 0.140 mV and leaves the VREF error within 0.12 mV at every
+corner. The table below gives the sampler's and the oscillator's own figures,
+from the block decks that the ``model`` bench runs at each corner (runs S3 and
+E4); the hold droop at fast is the one figure that the drawing moves by half,
+where the extracted dummy's source diffusion on VHOLD is four times the
+schematic's (0.49 against 0.12 um2), and it costs 0.28 mV over a 98 us hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, tt / slow / fast (run S3)
+     - Extracted, tt / slow / fast (run E4)
+   * - Charge injection on VHOLD as the switch opens
+     - -0.111 / -0.092 / -0.036 mV
+     - -0.047 / -0.056 / +0.036 mV
+   * - Kick on VHOLD as the switch closes
+     - -0.46 / -0.28 / -0.59 mV
+     - -1.44 / -0.87 / -1.78 mV
+   * - Hold droop on VHOLD
+     - -0.53 / -0.48 / -1.82 mV/ms
+     - -0.51 / -0.46 / -2.84 mV/ms
+   * - Wake clock period
+     - 198 / 246 / 161 ns
+     - 245 / 311 / 194 ns
+   * - First wake clock edge after the enable
+     - 1.78 / 3.14 / 1.10 us
+     - 1.96 / 3.53 / 1.20 us
+
+The offset sigma at slow reads 1.80 mV on the schematic and 1.97 mV on the
+extraction with the locked seed (2.23 and 1.54 mV in runs S2 and E2, before
+the drawn fingers of the reference and the bias generator entered the
+schematic). Thirty samples leave a wide spread on a sigma: two other seeds
+on the schematic at slow gave 1.78 and 1.97 mV in run S2 (``signoff sim ...
 offset --schematic --corner slow --seed 2`` and ``3``). The row on the
-extraction keeps 0.96 mV in hand. The offset bench's systematic offset, from
-the model bench's fit on the extraction, is 0.052 mV at tt, -0.039 mV at slow
-and 0.156 mV at fast, against the 0.5 mV budget.
+extraction keeps 0.53 mV in hand. The systematic offset, from the model
+bench's fit on the extraction in run E4, is 0.054 mV at tt, -0.038 mV at slow and 0.159 mV at fast, against the 0.5 mV
+budget.
 
 Run E2 took 28 min 46 s of wall time and 4330 s of CPU on 8 cores, 518 s for
 the rows and 1207 s for the faults. The fault ``rd2_at_rd1_length`` then
@@ -261,6 +356,121 @@ and no resistance, and ``ota_phase_margin`` was met at every corner, worst
 by lvs. Of the wiring, 1.8 pF lies between VDD and VSS and 1.7 pF is the edge
 of the Cc/2 plates to OUT on f2 and n2; the compensation nodes carry 79 fF
 (v1), 103 fF (v2), 89 fF (v3) and 100 fF (v4) in all.
+
+Drawn blocks
+------------
+
+The sampler, the reference, the bias generator and the wake oscillator are
+drawn as the OTA is, each by a short script of its own in ``layout/``
+(``sampler.py``, ``beta_ref.py``, ``bias_gen.py``, ``wake_osc.py``), with
+placement and wiring by hand. The kit's devices (MOS fingers with their
+contacts and the lvt marker, implants, tap strips and rings, the
+``res_high_po`` serpentine with its heads at 0.35 or 0.69 um, the
+``cap_mim_m3_1`` with its via3 grid, vias and straps) and the row, edge-pin
+and output helpers come from one module, ``layout/devices.py``, which every
+script imports; ``ota.py`` moved its helpers there and its GDS did not change.
+``make layout`` writes all five GDS to ``build/layout/``. Once drawn, each
+schematic lost its estimated wire loads, and where the drawing splits a device
+into fingers the schematic has one instance for each finger, so that mismatch
+runs see the drawn fingers.
+
+.. image:: plots/blocks_layout.png
+
+(``doc/plots/blocks_layout.png`` is a copy of what ``make layout-plot``
+writes with ``doc/plots/blocks_layout_plot.py``.)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+     - LVS
+     - Wiring (run E4)
+   * - ``sampler``
+     - 64.69 by 50.26 um
+     - 3 251 um2
+     - 35 devices, 5 ports
+     - 279.1 fF
+   * - ``beta_ref``
+     - 120.31 by 59.19 um
+     - 7 121 um2
+     - 35 devices, 4 ports
+     - 577.2 fF
+   * - ``bias_gen``
+     - 96.53 by 69.17 um
+     - 6 677 um2
+     - 70 devices, 9 ports
+     - 657.1 fF
+   * - ``wake_osc``
+     - 56.77 by 28.98 um
+     - 1 645 um2
+     - 37 devices, 5 ports
+     - 224.6 fF
+
+Matching as drawn:
+
+* Sampler. Ch is one 49.85 um MIM with its top plate on VHOLD and its bottom
+  plate on VSS. VHOLD joins the switch's drain and the dummy's columns on one
+  met1 line and reaches Ch by a met4 strap of about 3 um; no other net runs
+  beside it. The switch and its half-width dummy sit side by side in one
+  orientation with their tops aligned and gate straps of equal length. The
+  bootstrap devices and Cboot sit beside the switch, so that G, BT, X and BB
+  stay under 4 fF each (see Charge injection of the first drawn sampler).
+  XMchg, XMtg and XMxu sit in an n-well of their own tied to BT, 1.3 um from
+  the VDD well. The phase logic is one row pair above them.
+* Reference. MN1 and MN2 are in one row on one axis as BBABBBBABB with end
+  dummies, MN1 and MN2 in islands of their own because their sources differ.
+  MP1, MP2 and MP3 share one island as ABCCBA with end dummies. RS is four
+  0.69 by 27.4 um strips at a 1 um pitch under one implant outline, ordered
+  dummy, a, c, d, b, dummy, so that each parallel pair straddles the other,
+  with the dummies on VSS. The start-up devices sit in a ring and an n-well of
+  their own above the core.
+* Bias generator. MNIN and MNS1 share one 8 um island as ABBA, and MNS2 keeps
+  its 7.22 um fingers, two on each side at the same length (CC ABBA CC), with
+  end dummies. MPB1 and MPB3 are one island of 24 fingers in ABBA, each
+  series row of each device in common centroid, with MPB4 (two 6/2 fingers)
+  and MPB5 beside them on the same gate line. The VB4 stack is nine 4.4/2
+  fingers, three in series of three, as the OTA's tail. The cascodes are
+  5/0.5 fingers in one row. VB1 to VB4 and IOSC leave side by side on met4 at
+  the right-hand edge, which faces the OTA.
+* Wake oscillator. One NMOS row and two PMOS rows in one n-well, with Ct
+  (19.5 um square) beside them over Rhi and Rlo, each six 16.5 um bars with a
+  VSS dummy bar at each end. The comparator's lvt pair sits side by side in
+  one orientation under one lvt marker, between lvt dummies, on a shared tail.
+  The PMOS copies are 2/2 fingers in one island with end dummies.
+
+Each block's own configuration (``signoff/sampler.toml``,
+``signoff/beta_ref.toml``, ``signoff/bias_gen.toml``,
+``signoff/wake_osc.toml``, kind analog) passed Magic's and KLayout's DRC, LVS
+and capacitance extraction in run E4 and met its rows at every corner on its
+extraction. Density and antenna rules were not run, as the runs' notes say.
+``signoff/tough_hold.toml`` lists all five layouts, so every row of the whole
+circuit simulates the five extractions; each run's ``cells.spice`` holds the
+extracted subcircuits (renumbered devices and wiring capacitors), although
+signoff words the figures of a configuration of kind models as "on the
+schematic". The faults ``startup_wrong_node`` and ``sampler_switch_width``
+patch the block's layout script with its schematic and rebuild the GDS, and
+``bias_strap_wrong_head`` (the VB2 trunk strapped to the tap head of R2a
+instead of the VB2 head of R2b) is caught by ``bias_gen.toml``'s LVS.
+
+Two of the blocks' locked rows barely see their drawing, so their
+configurations carry rows of the project's own that it moves.
+``beta_ref_restart`` times IREF to within 5 % of its final value after an
+EN_BIAS edge at full supply, through the start-up circuit with its drawn
+parasitics, with the bias generator, the wake oscillator and the OTA's gates
+as its load (``restart`` bench); a dead reference reads as the 42 us simulated
+after the edge. ``bias_gen_ugf_mismatch`` holds the UGF at 4.7 nF, 30
+fixed-seed samples at each corner, at three sigma below the mean, on the
+drawn fingers. ``bias_gen_settle`` counts the wake clock cycles from EN_OTA
+rising until VB1 to VB4 all stay within 1 mV of their final values
+(``bias_settle`` bench): the switch opens on a balanced pair 20 cycles after
+EN_OTA (2 in the ota step, 6 in the sample step, 12 in the output step), so
+20 cycles is the limit. EN_OTA kicks the lines hard as the OTA's stages
+start: at fast VB1 rises by about 250 mV and VB3 falls by about 500 mV, and
+the largest excursion of any line is 939 mV at slow on the schematic. They
+are back within 1 mV 2.2 to 3.0 us later. The path of each kick has not been
+traced device by device.
 
 Reference driver
 ----------------
@@ -993,6 +1203,55 @@ a copy of the power-down plot that ``make records`` writes.
 Cost of the benches
 -------------------
 
+The whole of ``.ci/run`` was measured with ``/usr/bin/time`` on one machine of
+8 cores, each time on a fresh clone with an empty HOME, before and after the
+four blocks were drawn. The Makefile prints each configuration's wall and CPU
+time after its verdict. The time of each simulation below is its run folder's
+deck-to-log interval, one thread a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - CPU time
+     - ``tough_hold``
+     - The four new configurations
+     - Longest simulation
+   * - Before, commit f497290 (OTA drawn)
+     - 22 min 56 s
+     - 4951 s
+     - 771 s of rows and 480 s of faults, wall
+     - none
+     - ``rewake`` at slow, 708 s
+   * - E3, commit d0aa15a (five blocks drawn)
+     - 29 min 50 s
+     - 6676 s
+     - 1413 s wall, 5540 s CPU
+     - 889 s CPU
+     - ``rewake`` at tt, 782 s
+   * - E4, commit e53728b (five blocks drawn)
+     - 23 min 24 s
+     - 5319 s
+     - 1099 s wall, 4408 s CPU
+     - 730 s CPU
+     - ``rewake`` at slow, 594 s
+
+In run E4 the configurations took, in wall and CPU time: ``beta_ref`` 74 s
+and 186 s, ``bias_gen`` 50 s and 202 s, ``ota`` 12 s and 47 s, ``sampler``
+25 s and 147 s, ``tough_hold`` 1099 s and 4408 s (654 s of rows and 445 s of
+faults), ``wake_osc`` 34 s and 194 s. Within ``tough_hold`` the ``rewake``
+bench took 1707 s of its runs, ``step`` 359 s, ``load_step`` 308 s, ``wake``
+230 s and ``loop`` 224 s. The run before the drawing ran while other work
+shared the machine for part of its time, and runs E3 and E4 differ by 25 %
+in CPU on circuits that differ only in one capacitor, so machines and runs of
+this kind vary by about that much; the drawing itself adds the four
+configurations (730 s of CPU in run E4) and makes each whole-circuit run
+larger. The ``rewake`` runs, the macro with its transistor-level sequencer at
+a 1 ns step over 55 us, took 545 to 594 s in run E4, 699 to 782 s in run E3
+and 630 to 708 s before the drawing, around the 10 minutes that a single
+simulation may take, so they stand in ``signoff/pending``.
+
 One ngspice run takes one thread. On the present design, from the runs that
 ``make datasheet-curves`` records in ``build/datasheet/runs.md`` (2026-12-24,
 three runs at a time, OTA extracted), a run of ``psrr`` takes about 4 s of
@@ -1030,6 +1289,52 @@ figures as run E.
 
 Design failures and their fixes
 -------------------------------
+
+Charge injection of the first drawn sampler
+   The first drawing of the sampler placed the phase logic and the bootstrap
+   devices in rows with met2 buses across each row and met3 trunks up the
+   cell, with Cboot and the BT well at the top and the switch at the bottom
+   right. Every internal net then carried 10 to 18 fF against the 2 fF that
+   the schematic had been designed with (G 11.4, BT 17.6, X 9.8, BB 14.0 fF).
+   The sampler's block deck at tt gave an injection of +0.397 mV against the
+   schematic's -0.111 mV and a kick at the refresh of -1.96 mV against
+   -0.46 mV, and the wake bench with the drawn sampler read a VREF error of
+   0.61 mV and a refresh step of 0.40 mV at fast (0.05 and 0.12 mV on the
+   schematic). With that load X fell slowly when the switch closed, XMchg
+   drained BT into VDD while G lagged, and BT boosted to 2.1 V instead of
+   2.6 V. At turn-off the gate discharge then no longer took BT down with G,
+   so the switch's charge no longer balanced the dummy's, and the injection
+   changed sign. Removing the extracted capacitors on X alone brought the
+   injection back to -0.12 mV; making Cboot larger and the X drivers stronger
+   in the extracted netlist did not. The sampler was redrawn with the
+   bootstrap devices and Cboot beside the switch and G, BT, X and BB wired
+   locally on li, met1 and short straps (G 2.9, X 1.7 fF; BT and BB 3.0 and
+   3.4 fF besides the 4.6 fF edge of Cboot, which sits across it). The
+   injection is now -0.047 mV at tt, +0.023 mV at fast and -0.053 mV at slow,
+   within 0.07 mV of the schematic. The kick stays about 1 mV larger than the
+   schematic's (-1.45 against -0.46 mV at tt), because each femtofarad from
+   G, BT or BB to a fixed node costs about 0.15 mV of kick and Cboot's own
+   bottom plate brings 1.85 fF to the substrate; the 2 us refresh pulse
+   restores it through REFIN before the switch opens, and the refresh step on
+   VREF reads 0.14 mV at fast.
+
+Wake clock 20% slow on the drawn oscillator
+   With the drawn oscillator the wake clock's period at tt grew from 247 ns
+   on the schematic to 297 ns (303 to 374 ns at slow, 201 to 237 ns at fast),
+   and the wake-up at slow from 10.60 to 12.15 us (run E3). Magic gives the
+   lone 22 um timing MIM 41.6 fF of plate edge on vc, each extra head of the
+   Rhi and Rlo serpentines adds about 0.96 kohm, and the comparator's wiring
+   lengthens the loop delay. Ct went from 22 to 19.5 um square, which puts the
+   extracted period at 245 ns at tt, 311 ns at slow and 194 ns at fast
+   (``signoff sim`` of the wake clock's block deck with the drawn oscillator),
+   with the first edge back at 1.83, 3.21 and 1.13 us.
+
+Restart bench's operating point
+   The first restart deck left the OTA's input on a hold capacitor alone, so
+   the operating point found a singular matrix at that node, every gmin and
+   source step failed, and ngspice fell back to a transient operating point
+   without saying so in the figures. The deck now sets the held node and VREF
+   at 0.9 V by .ic, and the operating point converges directly.
 
 Model wake-up 0.5 us early at tt and fast
    The first model took the wake clock's period from a deck whose bias lines

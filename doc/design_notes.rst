@@ -13,7 +13,7 @@ The circuits are those of commit e53728b, with all five analog blocks drawn.
 * Run S3: every block from its schematic, which carries no estimated wire
   loads once drawn. ``signoff sim signoff/tough_hold.toml loop offset wake pd
   startup step rewake load_step psrr supply_step model --schematic -j 4`` on
-  commit 935464b (8 min of wall time, 2854 s of CPU, the ``model`` bench
+  commit 935464b (12 min of wall time, 2854 s of CPU, the ``model`` bench
   rerun alone for 347 s), then ``signoff sim signoff/tough_hold.toml wake
   rewake model --schematic -j 8`` and ``signoff sim`` of the ``restart`` and
   ``bias_settle`` benches of ``signoff/beta_ref.toml`` and

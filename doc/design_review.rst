@@ -382,8 +382,11 @@ Findings of the review of the plan beyond the specification
        sized together and written as the fingers that the layout will draw:
        the tail current's sigma fell from 7.6 % to 2.0 % at slow.
      - row ``ugf_mismatch`` in ``signoff/tough_hold.toml`` (the UGF's sigma
-       is 1.7 % at slow in run E2); the same row in
-       ``signoff/bias_gen.toml`` waits for the drawn bias generator
+       is 1.7 % at slow in run E2; 181.7 kHz at three sigma below the mean
+       at slow with all five blocks extracted, run E4), and row
+       ``bias_gen_ugf_mismatch`` in ``signoff/bias_gen.toml`` on the drawn
+       fingers of the bias generator: 185.5 kHz at slow extracted, 187.8 kHz
+       on the schematic (runs E4 and S3)
    * - G2
      - Returning 100 uA with the first class-AB stage needed about 120 uA of
        quiescent output current at slow, about 260 uA a buffer at tt.
@@ -410,5 +413,11 @@ Findings of the review of the plan beyond the specification
      - medium
      - Rows of the project's own on the reference's restart and on the bias
        lines' settling and the UGF under mismatch.
-     - waits for the drawn reference and bias generator
+     - ``beta_ref_restart`` in ``signoff/beta_ref.toml`` (``restart`` bench,
+       IREF within 5 % after an EN_BIAS edge at full supply): 1.26 us at slow
+       extracted against 1.08 us on the schematic; ``bias_gen_ugf_mismatch``
+       (above) and ``bias_gen_settle`` in ``signoff/bias_gen.toml``
+       (``bias_settle`` bench, VB1 to VB4 within 1 mV after EN_OTA rises):
+       15.6 wake clock cycles at fast extracted, 15.5 on the schematic,
+       against 20; runs E4 and S3
 

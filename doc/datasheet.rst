@@ -110,8 +110,10 @@ design's, which the rows hold at its ends), and none from the model, whose
 figures are in the section Model. Every simulated figure is marked "extracted": the OTA is simulated
 from the capacitance extraction of its drawn layout, and the other blocks
 (``beta_ref``, ``bias_gen``, ``sampler``, ``wake_osc`` and the kit's buffer
-cells) from their schematics with estimated wire loads. The corners are
-these:
+cells) from their schematics with estimated wire loads. Those four blocks
+have been drawn since, and the section Layout gives every row that their
+drawing moves with all five blocks extracted (run E4); the table keeps the
+figures of run E2. The corners are these:
 
 .. list-table::
    :header-rows: 1
@@ -731,15 +733,111 @@ run at 10 nF or at 50 mohm.
 Layout
 ------
 
-The OTA core, with its compensation network, is drawn in a common-centroid
-layout of 469.03 by 184.81 um (86 679 um2). It is clean in Magic's DRC and the
-kit's KLayout deck and matches its schematic in netgen's LVS
-(``signoff run signoff/ota.toml``, run A2 of 2026-12-24 on commit b6163ca).
-The other blocks are schematics.
+Every analog block is drawn. The OTA core, with its compensation network, is
+a common-centroid layout of 469.03 by 184.81 um (86 679 um2). The four other
+blocks are drawn beside it with the matching that each needs: the sampler's
+switch and its dummy side by side with the hold capacitor on VHOLD by the
+shortest run, the reference's multiplier in common centroid with its resistor
+between dummy strips, the bias generator's mirrors interdigitated with VB1 to
+VB4 leaving at the edge that faces the OTA, and the oscillator compact.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+     - Wiring capacitance
+   * - ``ota``
+     - 469.03 by 184.81 um
+     - 86 679 um2
+     - 5841 fF
+   * - ``sampler``
+     - 64.69 by 50.26 um
+     - 3 251 um2
+     - 279 fF
+   * - ``beta_ref``
+     - 120.31 by 59.19 um
+     - 7 121 um2
+     - 577 fF
+   * - ``bias_gen``
+     - 96.53 by 69.17 um
+     - 6 677 um2
+     - 657 fF
+   * - ``wake_osc``
+     - 56.77 by 28.98 um
+     - 1 645 um2
+     - 225 fF
+
+Each block is clean in Magic's DRC and the kit's KLayout deck, matches its
+schematic in netgen's LVS and meets its own rows on its extraction (run E4,
+``.ci/run`` of 2026-12-24 on commit e53728b). Density and antenna rules were
+not run. The five blocks are not yet assembled into one macro layout: the
+nets between them carry estimated wire loads.
+
+The rows that the drawing moves, worst corner, schematic (run S3) against all
+five blocks extracted (run E4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Schematic
+     - Extracted
+   * - Wake-up settling, CL 4.7 nF
+     - at most 20 us
+     - 9.88 us, slow
+     - 11.6 us, slow
+   * - Systematic VREF error
+     - at most 2 mV
+     - 0.098 mV, slow
+     - 0.116 mV, slow
+   * - Refresh step on VREF
+     - at most 0.5 mV, own
+     - 0.133 mV, tt
+     - 0.140 mV, fast
+   * - Charge injection on VHOLD, tt / slow / fast
+     -
+     - -0.111 / -0.092 / -0.036 mV
+     - -0.047 / -0.056 / +0.036 mV
+   * - Hold droop on VHOLD, tt / slow / fast
+     -
+     - -0.53 / -0.48 / -1.82 mV/ms
+     - -0.51 / -0.46 / -2.84 mV/ms
+   * - Wake clock period, tt / slow / fast
+     -
+     - 198 / 246 / 161 ns
+     - 245 / 311 / 194 ns
+   * - Reference restart after an EN_BIAS edge
+     - at most 20 us, own
+     - 1.08 us, slow
+     - 1.26 us, slow
+   * - Reference start-up after a 100 us supply ramp
+     - at most 20 us
+     - 0 us
+     - 0 us
+   * - Loop unity-gain frequency, CL 4.7 nF
+     - at least 150 kHz
+     - 199.1 kHz, slow
+     - 193.3 kHz, slow
+   * - Unity-gain frequency, mean less three sigma of 30 samples
+     - at least 150 kHz, own
+     - 187.8 kHz, slow
+     - 181.7 kHz, slow
+   * - Bias lines within 1 mV after EN_OTA rises
+     - at most 20 wake clock cycles, own
+     - 15.5 cycles, fast
+     - 15.6 cycles, fast
 
 .. figure:: plots/ota_layout.png
 
    The drawn OTA core, from ``make layout-plot`` (``doc/plots/layout_plot.py``).
+
+.. figure:: plots/blocks_layout.png
+
+   The sampler, the reference, the bias generator and the wake oscillator, from
+   ``make layout-plot`` (``doc/plots/blocks_layout_plot.py``).
 
 Wake-up sequencer
 -----------------

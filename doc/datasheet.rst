@@ -776,7 +776,9 @@ not run. The five blocks are not yet assembled into one macro layout: the
 nets between them carry estimated wire loads.
 
 The rows that the drawing moves, worst corner, schematic (run S3) against all
-five blocks extracted (run E4):
+five blocks extracted (run E4). The reference's restart and the bias lines'
+settling come from their block's own configuration, with that block extracted
+and the others from their schematics.
 
 .. list-table::
    :header-rows: 1

@@ -136,14 +136,10 @@ def build():
             if net not in ("VSS", "VDD"):
                 row.land(net)
 
-    def ring_landing(net, y):
-        via1(canvas, trunks[net], y)
-        wiring.land(net, y)
-
-    ring_landing("VSS", pair.y0 + TAP / 2)
-    ring_landing("VSS", startup_n.y0 + TAP / 2)
-    ring_landing("VDD", mirror.y1 - TAP / 2)
-    ring_landing("VDD", startup_p.y0 + TAP / 2)
+    wiring.land_on_ring("VSS", pair.y0 + TAP / 2)
+    wiring.land_on_ring("VSS", startup_n.y0 + TAP / 2)
+    wiring.land_on_ring("VDD", mirror.y1 - TAP / 2)
+    wiring.land_on_ring("VDD", startup_p.y0 + TAP / 2)
 
     # place Cstart beside the start-up band, bottom plate on the EN_BIAS trunk, top plate strapped to kick
     side = nm(CSTART_SIDE)

@@ -328,6 +328,11 @@ class Wiring:
         self.buses.setdefault((net, y), []).append(x)
         self.landings.setdefault(net, []).append(y)
 
+    def land_on_ring(self, net, y):
+        """Land the net's trunk on a tap ring's met1 at y."""
+        via1(self.canvas, self.trunks[net], y)
+        self.land(net, y)
+
     def extend(self, net, y):
         self.landings.setdefault(net, []).append(y)
 

@@ -262,14 +262,9 @@ def build():
     bar_landing("EN_OTA", tail_switch.bars["EN_OTA"])
 
     # land the supply trunks on the rings
-    def ring_landing(net, y):
-        x = trunks[net]
-        via1(canvas, x, y)
-        wiring.land(net, y)
-
-    ring_landing("VDD", sources.y1 - TAP / 2)
+    wiring.land_on_ring("VDD", sources.y1 - TAP / 2)
     for y in (TAP / 2, mirror.y1 - TAP / 2, pair_y0 + TAP / 2):
-        ring_landing("VSS", y)
+        wiring.land_on_ring("VSS", y)
 
     # place Cc/2 twice, mirrored about the pair's axis, and join their bottom plates below them
     # The plates start just under the mirror's n2 level, so that both top-plate straps run straight in.

@@ -167,10 +167,8 @@ def build():
     canvas.box("met3", x - 200, y - 200, ct[0], y + 200)
 
     # land the supply trunks on the rings
-    via1(canvas, trunks["VSS"], TAP / 2)
-    wiring.land("VSS", TAP / 2)
-    via1(canvas, trunks["VDD"], c_row.y1 - TAP / 2)
-    wiring.land("VDD", c_row.y1 - TAP / 2)
+    wiring.land_on_ring("VSS", TAP / 2)
+    wiring.land_on_ring("VDD", c_row.y1 - TAP / 2)
 
     wiring.finish()
 
